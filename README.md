@@ -75,4 +75,5 @@ with venv and pip (numpy, pinned in requirements.txt).
 - tests/: the measures' tests, the project's own cases (tests/cases/, run by tests/run_cases.py) and the
   deliberate test bug that signoff plants (tests/faults/).
 - signoff/: the configuration, the locked limits (an unchanged copy) and the pending list.
-- docs/: the review table (review.md) and the design notes (design-notes.md).
+- doc/: the review table (design_review.rst), the design notes (design-notes.md) and the recorded results of the
+  longer make targets (records/).
