@@ -7,7 +7,7 @@ res/cap high; ff_hot: ff, 70 C, res/cap low); the project's benches are named by
 
 ## rect
 
-### R-1. The gate network as first drawn in the plan loses to a plain cross-coupled rectifier
+### R-1. The gate network as first drawn in the plan loses to a plain cross-coupled rectifier (replaced by R-5)
 - Seen: the plan's wiring (pass-device gate CP held by a MIM to VSS, baseline set by the diode-connected M7
   from VRECT, pulled down by the RF-gated M9 through RP) gave VCR 69 to 72% and PCE 54 to 66% at tt
   (development run: rect, coil, 32 pF, 10 kohm, 1.5 V, M1-M4 20/0.15, M7 2.5/0.15, RP 100 kohm, CP 0.21 pF),
@@ -42,6 +42,43 @@ res/cap high; ff_hot: ff, 70 C, res/cap low); the project's benches are named by
   80 um pass devices leak in proportion to exp(Vsg).
 - Fix: keepers M13/M14 (PMOS 0.42/4, gate at VSS) return CP/CN to VRECT: 2.3 nA at tt and 0.42 uA at ff_hot
   over 15 to 20 us (development run), with VCR and PCE unchanged to 0.1 point.
+
+### R-5. The specified gate network alone misses 75% at ff_hot (review L1)
+- Seen: CP/CN from the gate to VSS beside the RF-gated feed, with no coupling, on
+  `signoff sim signoff/maegate.toml steady --corner X` (1.5 V, 10 kohm). At the first cut's sizes VCR/PCE are
+  74.6/50.8% at tt, 75.9/65.8% at ss_cold and 70.8/32.3% at ff_hot. The best sizing we found (M1 45, M3 160,
+  M7 20/0.15, CP 3.2 pF) gives 75.5/61.7%, 75.5/70.0% and 73.4/46.1%. Wider M7 and M3 and a larger CP were
+  tried, and none reached 74% at ff_hot.
+- Cause: at 434 MHz the gate is a DC node, so M3 works as a diode with static compensation. While its pin is
+  low, M3 mirrors M7 and returns about (W3/W7) I7 from the store. A lower floor buys forward drop with reverse
+  current, and at ff_hot the reverse current wins.
+- Fix: the specified network stays, and two MIM units from the opposite pin are added to each gate as a named
+  addition (xcouplep1/2, xcouplen1/2). The A/B on the same bench:
+
+  | Network | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | First cut, coupling only | 82.02 / 75.26 | 81.81 / 78.21 | 81.24 / 68.52 |
+  | Specified alone, first cut's sizes | 74.64 / 50.85 | 75.93 / 65.84 | 70.83 / 32.26 |
+  | Specified alone, best sizing | 75.48 / 61.66 | 75.53 / 70.01 | 73.35 / 46.11 |
+  | Specified plus the addition (landed) | 82.43 / 71.43 | 82.70 / 75.91 | 81.06 / 63.12 |
+
+  (VCR % / PCE %, schematic.)
+
+### R-6. The baseline capacitor cost VCR and release time in the first sizing
+- Seen: M1 30, M3 80, CP 0.4 pF, coupling 0.6 pF, M9 1/0.15 gave VCR 80.2/78.5/80.1% at tt/ss_cold/ff_hot and
+  release 1.056 us at tt and 1.431 us at ss_cold (burst), against 1.022 and 1.360 us with the coupled network.
+- Cause: CP divides the coupled swing, so about half of it reaches the gate instead of nearly all of it. VRECT
+  then sits 30 to 50 mV lower, and the reference and comparator, biased from VRECT, release later.
+- Fix: M9/M10 go to 2/0.15 so the feed still flows at ss_cold, M1/M2 to 40 um and M3/M4 to 120 um, and one
+  baseline unit faces two coupling units: VCR 82.4/82.7/81.1%, release 1.017 and 1.347 us.
+
+### R-7. The coupled network overstressed the pass gates
+- Seen: with the coupling alone, M3's gate-to-drain voltage reached 2.18/2.11/2.21 V at 1.8 V amplitude
+  (tt/ss_cold/ff_hot) and 2.59 V in the 2.5 V overvoltage at tt (development runs of the rectifier alone, and a
+  copy of the ovp bench with more nodes saved).
+- Cause: nearly the whole swing of the opposite pin rides on a floor about 0.8 V under VRECT.
+- Fix: the baseline unit divides the swing: 1.61/1.54/1.68 V at 1.8 V and 1.93 V in the overvoltage. The cost
+  is PCE (71.4% against 75.3% at tt) and a longer reverse window at ss_cold (31% of the time against 25%).
 
 ## clamp
 
