@@ -1,13 +1,17 @@
-# maegate: make tran-typ (the whole circuit at typical), make test (what CI runs).
-# Every target sets up what it needs itself (build/venv from requirements.txt).
+# maegate: make tran-typ, corners, crossings and test; every target sets up what it needs (build/venv).
 
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/maegate.toml
+CORNERS := tt,ss_cold,ff_hot
+JOBS ?= 4
+MC ?= 40
+BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 
-.PHONY: all venv tran-typ test unit cases signoff clean
+.PHONY: all venv tran-typ corners test unit cases signoff clean
 
 all: test
 
@@ -22,6 +26,18 @@ venv: $(VPY)
 # The whole circuit at typical: burst, step, overvoltage, RF off, 1.1 V burst, second burst, EN cycle.
 tran-typ: $(VPY)
 	signoff sim $(CONFIG) tran --corner tt --out build/sim/tran-typ
+
+# Every bench at the three corners, then the reset threshold over MC mismatch samples at each; the record is
+# written whatever the runs gave, and the target fails afterwards if a run or a row failed.
+corners: $(VPY)
+	mkdir -p build doc/records
+	status=0; \
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners \
+	  | tee build/corners.log || status=1; \
+	signoff sim $(CONFIG) rst --corner $(CORNERS) --samples $(MC) -j $(JOBS) --out build/corners-mc \
+	  | tee build/corners-mc.log || status=1; \
+	$(VPY) tools/record.py "Corners and mismatch" "make corners MC=$(MC)" build/corners.log build/corners-mc.log \
+	  > doc/records/corners.md && exit $$status
 
 # CI's command: the measures' tests, the project's own cases, then the sign-off of every configuration.
 test: unit cases signoff
