@@ -5,9 +5,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/maegate.toml
 
-.PHONY: all venv tran-typ test unit cases signoff clean
+.PHONY: all venv layout tran-typ test unit cases signoff clean
 
 all: test
 
@@ -18,6 +19,10 @@ $(VPY): requirements.txt
 	touch $(VPY)
 
 venv: $(VPY)
+
+# The drawn core: build/gds/rect.gds and build/gds/clamp.gds, and their pictures in doc/.
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/gds doc
 
 # The whole circuit at typical: burst, step, overvoltage, RF off, 1.1 V burst, second burst, EN cycle.
 tran-typ: $(VPY)

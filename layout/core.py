@@ -1,5 +1,6 @@
 """maegate's drawn core: the device functions, and the run that writes rect and clamp."""
 
+import importlib
 import sys
 from pathlib import Path
 
@@ -222,3 +223,40 @@ def mim(d, x, y, w, l):
     d.cuts(VIA3, x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3)
     top = d.box(MET4, x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
     return top, (snap(x + w + 0.9), snap(y - 0.2), snap(x + w + 1.4), snap(y + l + 0.2))
+
+
+# ---- the run -------------------------------------------------------------------------------------------
+
+def picture(gds, png):
+    """A PNG of the drawn cell in the kit's layer colours."""
+    import os
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(str(png), 900, 600, 0, 0, 0, db.DBox(), False)
+
+
+def main(argv):
+    """core.py GDS_FOLDER PNG_FOLDER [CELL ...]: writes CELL.gds and layout-CELL.png (default: rect and clamp)."""
+    if len(argv) < 3:
+        raise SystemExit(main.__doc__)
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    gds_folder, png_folder = Path(argv[1]), Path(argv[2])
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    for name in argv[3:] or ["rect", "clamp"]:
+        block = importlib.import_module(name)
+        layout = db.Layout()
+        layout.dbu = 0.001
+        block.draw(layout)
+        gds = gds_folder / f"{name}.gds"
+        layout.write(str(gds))
+        picture(gds, png_folder / f"layout-{name}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
