@@ -102,14 +102,34 @@ class Drawing:
             self.cuts(cut, land[0] + enc, land[1] + enc, land[2] - enc, land[3] - enc)
 
 
+class Mirror(Drawing):
+    """Draws into another drawing's cell reflected about x = 0, so one half's code draws both halves.
+    Coordinates given and boxes returned stay those of the unreflected half."""
+
+    def __init__(self, drawing):
+        self.layout = drawing.layout
+        self.cell = drawing.cell
+        self.plain = drawing
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.plain.box(layer, -x1, y0, -x0, y1)
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x0, y0, x1, y1):
+        self.plain.label(layer, text, -x1, y0, -x0, y1)
+
+
 # ---- devices -------------------------------------------------------------------------------------------
 
-def mos(d, kind, x, y, w, l, gates, columns, bars="top"):
+def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None):
     """A row of gate fingers on one diffusion, from its lower left corner (x, y).
 
     gates holds a device label for each finger, left to right; columns the net of each source/drain column
     (one more than gates). bars gives the side of each label's poly gate bar, "top" or "bottom", or one side
-    for all. Returns {"diff": box, "columns": [(net, met1 box)], "bars": {label: met1 box}}.
+    for all. gap, if given, sets the space from diffusion to the bars. Returns {"diff": box,
+    "columns": [(net, met1 box)], "bars": {label: met1 box}}.
     """
     if len(columns) != len(gates) + 1:
         raise ValueError("a row needs one more source/drain column than gates")
@@ -134,7 +154,8 @@ def mos(d, kind, x, y, w, l, gates, columns, bars="top"):
         row["columns"].append((net, d.box(MET1, cx - 0.115, y - 0.02, cx + 0.115, y + w + 0.02)))
 
     # gate bars: 0.11 clears the licons of the bar from diff; 0.34 also clears the far side's end caps
-    gap = 0.34 if both else 0.11
+    if gap is None:
+        gap = 0.34 if both else 0.11
     for label in dict.fromkeys(gates):
         fingers = [gx for gx, name in zip(starts, gates) if name == label]
         b0 = y + w + gap if sides[label] == "top" else y - gap - BAR
