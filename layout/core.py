@@ -103,22 +103,23 @@ class Drawing:
 
 
 class Mirror(Drawing):
-    """Draws into another drawing's cell reflected about x = 0, so one half's code draws both halves.
-    Coordinates given and boxes returned stay those of the unreflected half."""
+    """Draws into another drawing's cell reflected about the vertical line x = axis, so one half's code draws
+    both halves. Coordinates given and boxes returned stay those of the unreflected drawing."""
 
-    def __init__(self, drawing):
+    def __init__(self, drawing, axis=0.0):
         self.layout = drawing.layout
         self.cell = drawing.cell
         self.plain = drawing
+        self.axis = axis
 
     def box(self, layer, x0, y0, x1, y1):
-        self.plain.box(layer, -x1, y0, -x0, y1)
+        self.plain.box(layer, 2 * self.axis - x1, y0, 2 * self.axis - x0, y1)
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         return (x0, y0, x1, y1)
 
     def label(self, layer, text, x0, y0, x1, y1):
-        self.plain.label(layer, text, -x1, y0, -x0, y1)
+        self.plain.label(layer, text, 2 * self.axis - x1, y0, 2 * self.axis - x0, y1)
 
 
 # ---- devices -------------------------------------------------------------------------------------------

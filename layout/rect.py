@@ -33,11 +33,11 @@ FEED_MIM = (-9.0, 2.3)
 # resistors
 RESISTOR_Y = 3.96
 SEGMENT = 21.54
-FEED_X = -25.75                        # RN, 5 segments
+FEED_X = -25.75                        # RN, 5 segments, reflected so that its feed end faces M10
 BLEED_X = -36.86                       # RBN, 10 segments
 
 # feed device
-SWITCH = (-14.0, 4.0)
+SWITCH = (-19.9, 2.2)
 RFGATE_STACK = (-11.1, 5.9, -10.6, 6.5)
 
 
@@ -66,10 +66,10 @@ def track(d, devices, net, y0, y1, x0=None, x1=None):
     return d.box(MET2, left, y0, right, y1)
 
 
-def flip(box):
-    """A right-half box in the left half's coordinates."""
+def flip(box, axis=0.0):
+    """A box reflected about x = axis, such as a right-half box in the left half's coordinates."""
     x0, y0, x1, y1 = box
-    return (-x1, y0, -x0, y1)
+    return (2 * axis - x1, y0, 2 * axis - x0, y1)
 
 
 def draw(layout):
@@ -199,7 +199,9 @@ def half(side, nets, gate_bar, pin_bar, pmos_pin, nmos_pin, nmos_opposite, botto
     side.box(MET4, tops[2][2], reach, tops[1][0], reach + 0.4)
 
     # feed RN and bleed RBN, on one select implant
-    feed_end, gate_end = resistor(side, FEED_X, RESISTOR_Y, 5 * SEGMENT, segments=5)
+    axis = FEED_X + 2.175
+    ends = resistor(Mirror(side, axis), FEED_X, RESISTOR_Y, 5 * SEGMENT, segments=5)
+    feed_end, gate_end = [flip(box, axis) for box in ends]
     vss_end, rfgate_end = resistor(side, BLEED_X, RESISTOR_Y, 10 * SEGMENT, segments=10)
     side.box(PSDM, BLEED_X + 10.0, RESISTOR_Y - 2.9, FEED_X, RESISTOR_Y + SEGMENT + 2.9)
     side.via(LI, MET4, gate_end[0], GATE_RUN, gate_end[2], GATE_RUN + 0.7)
@@ -208,18 +210,15 @@ def half(side, nets, gate_bar, pin_bar, pmos_pin, nmos_pin, nmos_opposite, botto
     side.box(MET1, vss_end[0], bottom[3], vss_end[2], 2.6)
 
     # feed device M10 with its substrate tie
-    switch = mos(side, "n", *SWITCH, 2.0, LENGTH, ["A"], [feed, "VSS"], bars="top")
+    switch = mos(side, "n", *SWITCH, 2.0, LENGTH, ["A"], [feed, "VSS"], bars="bottom")
     drain, source = [box for _, box in switch["columns"]]
-    tie = tap(side, "p", -12.6, 4.0, -12.26, 6.0)
-    side.box(MET1, source[0], 4.5, tie[0], 5.0)
+    tie = tap(side, "p", source[2] + 0.66, SWITCH[1], source[2] + 1.0, SWITCH[1] + 2.0)
+    side.box(MET1, source[0], SWITCH[1] + 1.3, tie[0], SWITCH[1] + 1.7)
     side.box(MET1, tie[0], bottom[3], tie[2], tie[1])
 
-    # FEEDN: RN's end to M10
-    side.via(LI, MET2, feed_end[0], 2.2, feed_end[2], 2.6)
-    side.box(MET2, feed_end[0], 0.9, feed_end[2], 2.6)
-    side.box(MET2, feed_end[0], 0.9, drain[2] + 0.1, 1.3)
-    side.box(MET2, drain[0] - 0.1, 0.9, drain[2] + 0.1, 5.0)
-    side.via(MET1, MET2, drain[0], 4.5, drain[2], 5.0)
+    # FEEDN kept short: every cycle M10 empties its capacitance, a current that drags the gate's baseline down
+    side.via(LI, MET1, feed_end[0], SWITCH[1] + 0.6, feed_end[2], SWITCH[1] + 1.0)
+    side.box(MET1, feed_end[0], SWITCH[1] + 0.6, drain[2], SWITCH[1] + 1.0)
 
     # RFGATEN: RBN's end, M10's gate and the feed-gate MIM
     feed_top = mim(side, *FEED_MIM, 7, 7)[0]
@@ -230,7 +229,8 @@ def half(side, nets, gate_bar, pin_bar, pmos_pin, nmos_pin, nmos_opposite, botto
     side.via(MET1, MET4, *RFGATE_STACK)
     side.box(MET4, RFGATE_STACK[0], RFGATE_STACK[1], feed_top[0], RFGATE_STACK[3])
     bar = switch["bars"]["A"]
-    side.box(MET1, bar[2], bar[1], RFGATE_STACK[2], bar[3])
+    side.via(MET1, MET2, bar[0], bar[1] - 0.21, bar[2], bar[3])
+    side.box(MET2, bar[0], 0.2, bar[2], bar[3])
 
     # the feed-gate MIM's plate from the opposite pin's track
     side.box(MET3, OPPOSITE[0], FEED_MIM[1] + 7.2, OPPOSITE[1], nmos_opposite[3])
