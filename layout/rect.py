@@ -163,13 +163,13 @@ def half(side, nets, gate_bar, pin_bar, pmos_pin, nmos_pin, nmos_opposite, botto
     side.box(MET2, BUS[1], PMOS_Y + HIGH[0], drain[2], PMOS_Y + HIGH[1])
 
     # pin level M11, gate at VRECT from the pass devices' ring
-    level = mos(side, "n", -14.6, NMOS_Y + 5.2, 0.42, 8.0, ["A"], [pin, "VSS"], bars="top")
-    drain, source = [box for _, box in level["columns"]]
+    pin_level = mos(side, "n", -14.6, NMOS_Y + 5.2, 0.42, 8.0, ["A"], [pin, "VSS"], bars="top")
+    drain, source = [box for _, box in pin_level["columns"]]
     side.via(MET1, MET2, *drain)
     side.box(MET2, BUS[1], drain[1], drain[2], drain[3])
     side.box(MET1, source[0], NMOS_Y + 2.5, source[2], source[1])
     side.via(MET1, MET2, source[0], NMOS_Y + 2.5, source[2], NMOS_Y + 3.0)
-    bar = level["bars"]["A"]
+    bar = pin_level["bars"]["A"]
     side.via(MET1, MET2, -8.0, bar[1], -7.6, bar[3])
     side.box(MET2, -8.0, bar[1], -7.6, PMOS_RING[1])
     side.via(MET1, MET2, -8.0, PMOS_RING[1] - RING, -7.6, PMOS_RING[1])
