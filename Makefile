@@ -5,13 +5,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/maegate.toml
 CORNERS := tt,ss_cold,ff_hot
 JOBS ?= 4
 MC ?= 40
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 
-.PHONY: all venv tran-typ corners test unit cases signoff clean
+.PHONY: all venv layout tran-typ corners test unit cases signoff clean
 
 all: test
 
@@ -22,6 +23,10 @@ $(VPY): requirements.txt
 	touch $(VPY)
 
 venv: $(VPY)
+
+# The drawn core: build/gds/rect.gds and build/gds/clamp.gds, and their pictures in doc/.
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/gds doc
 
 # The whole circuit at typical: burst, step, overvoltage, RF off, 1.1 V burst, second burst, EN cycle.
 tran-typ: $(VPY)
