@@ -80,6 +80,29 @@ res/cap high; ff_hot: ff, 70 C, res/cap low); the project's benches are named by
 - Fix: the baseline unit divides the swing: 1.61/1.54/1.68 V at 1.8 V and 1.93 V in the overvoltage. The cost
   is PCE (71.4% against 75.3% at tt) and a longer reverse window at ss_cold (31% of the time against 25%).
 
+### R-8. First drawing of the rectifier: DRC and LVS failures
+- A lone PMOS gate bar 0.11 um from its diffusion broke Magic's poly contact rule (licon.9 with psdm.5a,
+  0.235 um to p diffusion), which KLayout's deck does not check. The small PMOS now take a 0.17 um gap.
+- Magic keeps a MIM 1.34 um from met3 that is not its own plate (capm.11), where KLayout asks 0.5 um. The
+  coupling units were moved 0.3 um further from the baseline unit.
+- Single-cut stacks to met4 left met3 landings under the 0.24 um2 minimum area. They are drawn 0.5 x 0.6 um.
+- The feed and bleed resistors had select implants 0.21 um apart. One implant now covers both.
+- LVS: on the mirrored half a start-up device reached for its pin at the other pin's track height and shorted
+  CP to RFN. Each pin device now has its own stub to its pin bus.
+
+### R-9. The feed node acts as a switched capacitor
+- Seen: the first drawing gave PCE 70.02 / 74.22 / 60.45% at tt / ss_cold / ff_hot
+  (`signoff sim signoff/maegate.toml steady --corner X`, extracted rect), against 72.46% at tt on the schematic
+  with drawn junctions and no wire loads. In development runs of the extracted rectifier alone (coil, 32 pF,
+  10 kohm, 1.5 V, tt) the feed node's couplings were put back one at a time into a netlist with no wiring
+  capacitance: its 1.2 fF to the feed-gate net alone cost 2.9 points of PCE, and its 1.7 fF to VSS alone 2.2.
+- Cause: M9 empties the feed node once a cycle, which at about 3 fF and 0.7 V is near 1 uA beside a feed of
+  1.7 uA. The gate's baseline sat 24 mV lower (mean 0.757 V against 0.781 V), so M3 conducted longer. The first
+  drawing ran the feed node 12 um beside the feed-gate net.
+- Fix: M9/M10 beside the feed resistor's end. The node is about 2 um long and carries 0.9 fF. PCE is now
+  71.12 / 74.72 / 62.42% (same runs). PCE moves by roughly half a point to a point per fF on this node, RP's
+  own capacitance included, so a later change to M9/M10 or RP should keep the node small.
+
 ## clamp
 
 Development runs: the clamp alone, NB from a 50 nA stand-in into one w=1 l=4 unit (bench, not IP).
