@@ -285,3 +285,51 @@ def tran(t, vrect, vout, rstn, sg, schedule):
     judge("en_high", not is_high(t, rstn, vout, s["en_high"]) and bool(again))
     fig["misses"] = len(miss)
     return fig, miss
+
+
+# ---- clamp benches ---------------------------------------------------------------------------------------
+
+def clamp_share(t, iclamp, iload, t0, t1):
+    """The clamp's mean current from t0 to t1 and its share of the load's mean current there."""
+    clamp = mean(t, iclamp, t0, t1)
+    load = mean(t, iload, t0, t1)
+    if load <= 0:
+        raise Void(f"the load current is {load:.4g} A, not positive")
+    return {"clamp_pct": 100 * clamp / load, "iclamp_ua": 1e6 * clamp, "iload_ua": 1e6 * load}
+
+
+def step_ring(t, v, t_step, t_end, blocks=100):
+    """A step of the amplitude at t_step, judged on the cycle means of v up to t_end.
+
+    The final level is the mean of the last `blocks` cycles. The first overshoot is the highest cycle mean; ring_mv
+    is how far the cycle means fall below the final level after it (zero or less for a loop that settles without
+    ringing past its first overshoot).
+    """
+    ends, means = cycle_means(t, v, t_step, t_end)
+    if len(means) < 2 * blocks:
+        raise Void(f"{len(means)} cycles after the step, fewer than the {2 * blocks} needed")
+    final = float(np.mean(means[-blocks:]))
+    peak = int(np.argmax(means))
+    return {"overshoot_mv": 1e3 * (float(means[peak]) - final), "ring_mv": 1e3 * (final - float(np.min(means[peak:]))),
+            "peak_ns": 1e9 * (float(ends[peak]) - t_step), "final_v": final}
+
+
+def chatter(t, rstn, vout, envelope):
+    """RSTN's rises and falls through an amplitude sweep (review R4), and the amplitude in force at the first rise
+    and at the last fall (left out when there is none). envelope is [(time, level)], as steps() gives it."""
+    if not envelope:
+        raise Void("the amplitude never changes, so there is no sweep")
+    rises, falls = rstn_edges(t, rstn, vout)
+
+    def level(when):
+        before = [amp for start, amp in envelope if start <= when]
+        if not before:
+            raise Void(f"an RSTN edge at {when:.4g} s comes before the first burst")
+        return before[-1]
+
+    found = {"rises": len(rises), "falls": len(falls)}
+    if rises:
+        found["first_rise_amp_v"] = level(rises[0])
+    if falls:
+        found["last_fall_amp_v"] = level(falls[-1])
+    return found

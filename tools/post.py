@@ -2,9 +2,10 @@
 
     python tools/post.py BENCH [RAW]
 
-BENCH is steady, burst, step, ovp or tran; RAW defaults to $SIGNOFF_DIR/BENCH.raw. Figures go to standard
-output as 'name = number'. A run that can't give its figures (measure.Void) or a file that can't be read
-(raw.RawError) prints the reason to standard error and exits with 1, so that no figure stands for it.
+BENCH is steady, burst, step, ovp, tran, clamp_share, clamp_step or chatter; RAW defaults to
+$SIGNOFF_DIR/BENCH.raw. Figures go to standard output as 'name = number'. A run that can't give its figures
+(measure.Void) or a file that can't be read (raw.RawError) prints the reason to standard error and exits with
+1, so that no figure stands for it.
 
 The events (burst, steps, EN) are read from the stimulus that the deck recorded: the coil's envelope node
 v(amp) and the EN driver's input v(enb). The tran sequence is checked against TRAN_LEVELS, so a deck and
@@ -44,6 +45,14 @@ def figures(bench, plot):
         if len(envelope) > 1:
             raise measure.Void(f"the steady bench's amplitude moves during the run: {envelope}")
         return measure.steady(t, vrect, vout, rstn, vrfp * irfp + vrfn * irfn, iload, float(amp[-1]))
+    if bench == "clamp_share":
+        vrfp, vrfn, irfp, irfn, iload, iclamp, amp = need(plot, "v(rfp)", "v(rfn)", "i(vip)", "i(vin)", "i(vil)",
+                                                          "i(vcl)", "v(amp)")
+        if len(envelope) > 1:
+            raise measure.Void(f"the clamp_share bench's amplitude moves during the run: {envelope}")
+        found = measure.steady(t, vrect, vout, rstn, vrfp * irfp + vrfn * irfn, iload, float(amp[-1]))
+        start = 1e-6 * found["window_us"]
+        return found | measure.clamp_share(t, iclamp, iload, start, start + 100 * measure.PERIOD)
     if not envelope:
         raise measure.Void("the amplitude never changes, so the bench has no event to time")
     if bench == "burst":
@@ -56,6 +65,14 @@ def figures(bench, plot):
         if top + 1 >= len(envelope):
             raise measure.Void("the overvoltage never returns to the working amplitude")
         return measure.overvoltage(t, vrect, vout, rstn, envelope[top][0], envelope[top + 1][0])
+    if bench == "clamp_step":
+        if len(envelope) < 2 or not envelope[-1][1] > envelope[-2][1]:
+            raise measure.Void(f"the clamp_step bench's last amplitude change is not a step up: {envelope}")
+        if not measure.is_high(t, rstn, vout, envelope[-1][0]):
+            raise measure.Void("RSTN was not high at the step, so the run does not start released")
+        return measure.step_ring(t, vrect, envelope[-1][0], float(t[-1]))
+    if bench == "chatter":
+        return measure.chatter(t, rstn, vout, envelope)
     if bench == "tran":
         levels = [round(level, 3) for _, level in envelope]
         if levels != TRAN_LEVELS:
@@ -70,7 +87,8 @@ def figures(bench, plot):
         found, missed = measure.tran(t, vrect, vout, rstn, sg, schedule)
         print("missed conditions: " + (", ".join(missed) if missed else "none"))
         return found
-    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, tran")
+    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, tran, clamp_share, "
+                     "clamp_step, chatter")
 
 
 def main(argv):
