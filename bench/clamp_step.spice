@@ -1,0 +1,35 @@
+* maegate clamp_step: the clamp's loop on an amplitude step inside its clamping range (review L8)
+*
+* The store charges from empty through a 1.5 V burst into `rload`, as in the ovp bench, so the circuit is
+* released before the steps. At 3.0 us the amplitude steps to `amp_mid` (2.0 V, clamped), and at 4.0 us to
+* `amp` (2.5 V), held to the end at 5.5 us. tools/post.py clamp_step takes the last step and prints, from the
+* cycle means of VRECT after it, the first overshoot above the final level (the mean of the last 100 cycles)
+* and ring_mv, how far VRECT then falls below that level. The run is void unless RSTN is high at the step.
+.param amp=2.5 amp_mid=2.0 rload=100k
+.include ../ip/maegate.spice
+.include ../ip/rect.spice
+.include ../ip/clamp.spice
+.include ../ip/ref.spice
+.include ../ip/div.spice
+.include ../ip/por.spice
+.include ../ip/lsw.spice
+.include coil.spice
+
+vamp amp 0 pwl(0 0 2.3n 1.5 3u 1.5 3.0023u {amp_mid} 4u {amp_mid} 4.0023u {amp})
+xcoil cp cn 0 amp coil
+vip cp rfp 0
+vin cn rfn 0
+xdut rfp rfn vrect vout rstn en 0 maegate
+ren en vrect 10k
+vil vout vl 0
+rl vl 0 {rload}
+
+.ic v(vrect)=0
+.save v(vrect) v(vout) v(rstn) v(amp)
+.tran 50p 5.5u 0 50p uic
+.control
+set filetype=binary
+run
+write clamp_step.raw v(vrect) v(vout) v(rstn) v(amp)
+.endc
+.end
