@@ -7,7 +7,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/maegate.toml
 
-.PHONY: all venv tran-typ test unit cases signoff clean
+.PHONY: all venv tran-typ test unit cases signoff clamp-iv chatter-sweep clean
 
 all: test
 
@@ -39,6 +39,24 @@ signoff: $(VPY)
 	  echo "== signoff run $$config =="; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Sweeps outside CI, recorded under doc/records (a failed run is recorded too).
+SWEEPS := bench/sweeps.toml
+SWEEP_CORNERS := --corner tt,ss_cold,ff_hot -j 2
+
+# The clamp's I-V on a slow ramp at the three corners (review R1); about 1 minute.
+clamp-iv: $(VPY)
+	mkdir -p build doc/records
+	signoff sim $(SWEEPS) clamp_iv $(SWEEP_CORNERS) --out build/clamp_iv | tee build/clamp_iv.log
+	$(VPY) tools/record.py "Clamp I-V" "signoff sim $(SWEEPS) clamp_iv $(SWEEP_CORNERS)" build/clamp_iv.log \
+	  > doc/records/clamp-iv.md
+
+# Reset chatter through a slow amplitude sweep, 1.0 to 1.3 V and back, 10 kohm (review R4); CHATTER_TIME.
+chatter-sweep: $(VPY)
+	mkdir -p build doc/records
+	signoff sim $(SWEEPS) chatter_sweep $(SWEEP_CORNERS) --out build/chatter_sweep | tee build/chatter_sweep.log
+	$(VPY) tools/record.py "Reset chatter sweep" "signoff sim $(SWEEPS) chatter_sweep $(SWEEP_CORNERS)" \
+	  build/chatter_sweep.log > doc/records/chatter-sweep.md
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ xrh tap1 sense VSS sky130_fd_pr__res_high_po w=0.35 l=200
 * pair: trips at 2 I(mc) = 24 I(mv), with mc twice mv, so sense = VREF + nVt ln 6 (~70 mV)
 xmc1 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the only gate on VREF, 1 um2
+* the only gate on VREF, 0.7 um2
 xmv refleg VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail on the tap: nA below the knee, uA on an overvoltage edge
 xmt1 tail sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,50 @@
+* maegate clamp_iv: the clamp's current against the store voltage, slow ramp, no RF (review R1)
+*
+* The clamp with the reference, divider, detector and switch as in the top, VRECT forced from a source through
+* 10 ohm, no rectifier and no load. The store rises to 1.0 V in 1 us and waits until 5 us for the reference,
+* then ramps to 2.0 V at 5 mV/us. The clamp is fed through a zero-volt ammeter (vcl). Prints the store voltage
+* at 10 uA, 1 mA and 1.5 mA of clamp current, and the clamp current at 1.2 and 1.5 V. Past the knee the
+* clamp holds the store against the 10 ohm source, so no current is read at a fixed higher voltage.
+.include ../ip/clamp.spice
+.include ../ip/ref.spice
+.include ../ip/div.spice
+.include ../ip/por.spice
+.include ../ip/lsw.spice
+
+vsrc src 0 pwl(0 0 1u 1.0 5u 1.0 205u 2.0)
+rsrc src vrect 10
+vcl vrect vclamp 0
+xclamp vclamp 0 nb vref clamp
+xref   vrect 0 vref nb refok ref
+xdiv   vrect 0 tap div
+xpor   vrect vout 0 tap vref nb refok en dec rstn por
+xlsw   vrect vout dec en 0 lsw
+xstore vrect 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=16
+ren en vrect 10k
+cw_vrect vrect 0 5f
+cw_vout  vout  0 1f
+cw_rstn  rstn  0 1f
+cw_en    en    0 1f
+cw_vref  vref  0 1f
+cw_nb    nb    0 1f
+cw_refok refok 0 1f
+cw_tap   tap   0 1f
+cw_dec   dec   0 1f
+
+.save v(vrect) i(vcl)
+.tran 20n 205u 0 100n uic
+.control
+run
+meas tran v_at_10ua find v(vrect) when i(vcl)=10u rise=1 from=5u
+meas tran v_at_1ma find v(vrect) when i(vcl)=1m rise=1 from=5u
+meas tran i_at_1v2 find i(vcl) when v(vrect)=1.2 rise=1 from=5u
+meas tran i_at_1v5 find i(vcl) when v(vrect)=1.5 rise=1 from=5u
+meas tran v_at_1p5ma find v(vrect) when i(vcl)=1.5m rise=1 from=5u
+let knee_10ua_v = v_at_10ua
+let knee_1ma_v = v_at_1ma
+let i_1v2_ua = 1e6 * i_at_1v2
+let i_1v5_ua = 1e6 * i_at_1v5
+let knee_1p5ma_v = v_at_1p5ma
+print knee_10ua_v knee_1ma_v knee_1p5ma_v i_1v2_ua i_1v5_ua
+.endc
+.end
