@@ -44,14 +44,14 @@ signoff: $(VPY)
 SWEEPS := bench/sweeps.toml
 SWEEP_CORNERS := --corner tt,ss_cold,ff_hot -j 2
 
-# The clamp's I-V on a slow ramp at the three corners (review R1); about 1 minute.
+# The clamp's I-V on a slow ramp at the three corners (review R1); about 10 s.
 clamp-iv: $(VPY)
 	mkdir -p build doc/records
 	signoff sim $(SWEEPS) clamp_iv $(SWEEP_CORNERS) --out build/clamp_iv | tee build/clamp_iv.log
 	$(VPY) tools/record.py "Clamp I-V" "signoff sim $(SWEEPS) clamp_iv $(SWEEP_CORNERS)" build/clamp_iv.log \
 	  > doc/records/clamp-iv.md
 
-# Reset chatter through a slow amplitude sweep, 1.0 to 1.3 V and back, 10 kohm (review R4); CHATTER_TIME.
+# Reset chatter through a slow amplitude sweep, 1.0 to 1.3 V and back, 10 kohm (review R4); about 31 minutes.
 chatter-sweep: $(VPY)
 	mkdir -p build doc/records
 	signoff sim $(SWEEPS) chatter_sweep $(SWEEP_CORNERS) --out build/chatter_sweep | tee build/chatter_sweep.log

@@ -35,16 +35,13 @@ cw_dec   dec   0 1f
 .tran 20n 205u 0 100n uic
 .control
 run
-meas tran v_at_10ua find v(vrect) when i(vcl)=10u rise=1 from=5u
-meas tran v_at_1ma find v(vrect) when i(vcl)=1m rise=1 from=5u
+meas tran knee_10ua_v find v(vrect) when i(vcl)=10u rise=1 from=5u
+meas tran knee_1ma_v find v(vrect) when i(vcl)=1m rise=1 from=5u
 meas tran i_at_1v2 find i(vcl) when v(vrect)=1.2 rise=1 from=5u
 meas tran i_at_1v5 find i(vcl) when v(vrect)=1.5 rise=1 from=5u
-meas tran v_at_1p5ma find v(vrect) when i(vcl)=1.5m rise=1 from=5u
-let knee_10ua_v = v_at_10ua
-let knee_1ma_v = v_at_1ma
+meas tran knee_1p5ma_v find v(vrect) when i(vcl)=1.5m rise=1 from=5u
 let i_1v2_ua = 1e6 * i_at_1v2
 let i_1v5_ua = 1e6 * i_at_1v5
-let knee_1p5ma_v = v_at_1p5ma
-print knee_10ua_v knee_1ma_v knee_1p5ma_v i_1v2_ua i_1v5_ua
+print i_1v2_ua i_1v5_ua
 .endc
 .end
