@@ -145,6 +145,39 @@ Development runs: the clamp alone, NB from a 50 nA stand-in into one w=1 l=4 uni
   `signoff sim signoff/maegate.toml ovp --corner X` (X = tt, ss_cold, ff_hot): 1.788 V tt, 1.863 V ss_cold,
   1.705 V ff_hot, met; after F-4, `signoff run signoff/maegate.toml` gives 1.788, 1.860 and 1.705 V.
 
+### C-5. Knee inside the operating range at ff_hot (review L7)
+- Seen: three NMOS Vgs put the knee at 1.38 V at ff_hot (10 uA), below the normal store at 1.8 V amplitude:
+  `signoff sim signoff/maegate.toml steady --corner ff_hot --at amp=1.8` gave VOUT 1.41 V and PCE 41%.
+- Fix (first): VRECT/3 is compared with VREF by an NMOS pair, so the knee is 3 (VREF + nVt ln 6). The pair's tail
+  is gated by the tap, which gives nA below the knee and uA on an overvoltage edge. On the first reference
+  (VREF corner-compensated to ~1%) `make clamp-iv` gave the knee at 10 uA as 1.567 / 1.560 / 1.619 V (tt / ss_cold
+  / ff_hot), and `signoff sim signoff/maegate.toml clamp_share --corner ff_hot` 0.83% of the load current and
+  PCE 56.7% at 1.8 V. See C-7 for what the reworked reference did to it.
+
+### C-6. Failures on the way to C-5
+- A tail fixed by NB capped the drive at the tail current, and ovp rose to 1.93 V at ss_cold. Fix: the tail is
+  gated by the tap (exponential drive).
+- The old default pull-down (two long NMOS with their gate at VRECT, ~280 kohm) outweighed the nA comparator and
+  raised the knee to 2.0 V. Fix: the gate is pulled down only while NB is off (NB flag).
+- The mirror diodes of l=0.5 PMOS held a 0.5 V swing on ~35 fF, and at the onset the pull-up came late. Fix: a
+  wider sense pair and fewer copies.
+- With only a capacitor on the tap to VSS, the tap lagged VRECT/3 by 13% after a step (the ladder carries 0.3 nA
+  at ss_cold). Equal caps on the ladder alone let the lead capacitor's charge lift the tap to 0.57 of VRECT.
+  Fix: a MIM ladder with its bottom cap equal to the top one plus twice the lead cap, and the ladder behind a
+  10 kohm ripple filter.
+- A start-up with VREF late pulled the store down at ss_cold (0.6 mA at 1.8 V amplitude). Fix: two NB units join
+  the tail while the gate is up, and the pair moved to l=0.18.
+- clamp_ring (the project's row on the 2.0 to 2.5 V step, at most 10 mV past the first overshoot) missed at tt
+  and ff_hot, 15.4 and 24.8 mV (`signoff sim signoff/maegate.toml clamp_step --corner X`). With the clamp's VREF
+  pin held constant in a development copy it gave 2.3 mV at tt: the ringing was the first reference's line
+  transient (VREF rose 11 to 18% on the step), not the clamp's loop.
+
+### C-7. The reworked reference moved the knee out of its window
+- Seen: VREF became a plain NMOS Vgs (about 0.53 V at tt, 6% higher at ss_cold and 8% lower at ff_hot). With the
+  clamp of C-5 unchanged, `signoff sim bench/sweeps.toml clamp_iv --corner tt,ss_cold,ff_hot` gave the knee at
+  10 uA as 1.830 / 1.914 / 1.747 V, which misses the knee's own rows at ss_cold and would miss ovp there.
+- Cause: a knee referenced to VREF carries VREF's whole corner spread, times three.
+
 ## lsw
 
 ### L-1. A plain pull-up on the switch gate opens in 36 ns at 1.0 V ss_cold but 4.5 ns at 1.8 V ff_hot
