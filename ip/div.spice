@@ -1,23 +1,27 @@
-* div: VRECT/2 tap for the reset detector.
-*
-* Two identical diode-connected pfet_01v8 in series, each in its own n-well tied to its source, so both see
-* Vsb = 0 and carry the same current: TAP = VRECT/2 by count, not by body effect. Their junctions are
-* symmetric (top drain-to-well TAP..VRECT, bottom drain-to-well VSS..TAP), and so are their gate and junction
-* capacitances, so TAP also halves a fast edge (por balances its own input load on TAP).
-* Both devices sit in weak inversion: the split error is dVth/2 of the pair, so gate area sets the ratio error.
-*
-* Ports: VRECT (supply, the store), VSS, TAP (= VRECT/2, to the comparator's input gates only).
-*
-* Sizes: l = 0.3 um: |Vth| of pfet_01v8 rises from ~0.5 V at l = 0.15 to ~1 V at long l; 0.3 um leaves
-* the pair ~0.5 nA (tt) at the 0.85 V decision point and ~60 nA at 1.2 V, with a smaller spread over the
-* corners than at 0.15 um (0.8 uA ff_hot, 5 nA ss_cold at 1.2 V).
-* w = 64 um: 19.2 um2 per device, sigma(dVth) = 5.86 mV*sqrt(2)/sqrt(19.2) = 1.9 mV, so the ratio error is
-* 3*1.9 mV/VRECT = 0.7% (3 sigma) at 0.85 V; 30 mismatch samples give 0.84% at 0.85 V, 0.60% at 1.2 V.
-* At ss_cold the pair carries only ~20 pA near 0.85 V: TAP then follows a fast edge by its capacitive split
-* and settles in ~1 ms; slow benches ramp VRECT over tens of ms.
+* div: TAP = 5/8 of VRECT for the reset comparator
+
 .subckt div VRECT VSS TAP
-* top: source VRECT, gate = drain = TAP, well at VRECT
-xmt TAP TAP VRECT VRECT sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* bottom: source TAP, gate = drain = VSS, own well at TAP
-xmb VSS VSS TAP TAP sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* eight equal sections of ~0.75 Mohm, 200 nA at 1.2 V tt and still ~120 nA at 0.8 V ss_cold, so TAP
+* holds its ratio through a burst at every corner
+xr1 VSS    lower1 VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr2 lower1 lower2 VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr3 lower2 lower3 VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr4 lower3 lower4 VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr5 lower4 TAP    VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr6 TAP    upper1 VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr7 upper1 upper2 VSS sky130_fd_pr__res_high_po w=0.35 l=750
+xr8 upper2 VRECT  VSS sky130_fd_pr__res_high_po w=0.35 l=750
+
+* fast edges split by capacitance in the same 5:3 ratio; the upper MIM is trimmed for the resistors'
+* own capacitance and the comparator's input gates on TAP
+xctop TAP VRECT sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcbot TAP VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+cw_lower1 lower1 VSS 1f
+cw_lower2 lower2 VSS 1f
+cw_lower3 lower3 VSS 1f
+cw_lower4 lower4 VSS 1f
+cw_upper1 upper1 VSS 1f
+cw_upper2 upper2 VSS 1f
 .ends div
