@@ -1,17 +1,21 @@
-rst: reset thresholds of maegate (rising threshold and hysteresis) on a slow VRECT ramp, no RF
+rst: reset thresholds of maegate on a slow and a burst-speed VRECT ramp, no RF
 *
-* The whole top with every leaf, the coil at zero amplitude, EN tied to VRECT through 10 kohm, no load.
-* VRECT is forced from a ramp source through 10 ohm: 0 -> 1.2 V in 40 ms, 2 ms at 1.2 V, 1.2 -> 0 V in 40 ms.
-* Why so slow: at ss_cold the divider carries only ~20 pA near the 0.85 V decision point, so TAP lags VRECT/2
-* by ~(capacitive imbalance at TAP) * slope / (divider conductance). Run with div, por, ref and rect as
-* designed and clamp and lsw as stand-ins: this 40 ms ramp against an 80 ms one moves the rising threshold by
-* 1.0 mV and the falling one by 0.3 mV at ss_cold, and both by < 1 mV at tt, so twice as slow moves the
-* threshold < 5 mV (with an ideal VREF: 0.6 and 2.5 mV at ss_cold).
-* Figures:
-*   v_rise_v  VRECT when DEC first crosses VRECT/2 upward, after VRECT has passed 0.6 V
-*   hyst_mv   v_rise_v less VRECT when DEC next crosses VRECT/2 downward on the falling ramp, in mV
-* A DEC already high at 0.6 V, or one that never falls, leaves a measure without a value and voids the run.
-* No .temp: the corner sets it.
+* VRECT is forced through 10 ohm, with the coil at zero amplitude, EN tied to VRECT through 10 kohm and no
+* load. The slow ramp goes 0 -> 1.2 V in 40 ms, holds 2 ms and comes back down in 40 ms. The fast one
+* starts from 0.75 V held for 10 us, under every rising trip with the reference running, then goes
+* 0.75 -> 1.2 V at 1 V/us, holds 5 us and comes down at 1 V/us: its trips are those that the divider and
+* the comparator give at a burst's pace. The reference's own start is timed by the startup bench.
+*
+* The release is where DEC first crosses VRECT/2 upward after VRECT has passed 0.6 V, the assertion where it
+* next crosses downward after the top. VREF's error at an event is VREF then against VREF settled at the
+* same corner and sample, the mean over the last microsecond of the top hold, in percent. A DEC already
+* high at 0.6 V, or one that never falls, leaves its measure without a value and voids the run.
+*
+* Figures (no suffix: slow ramp; _fast: 1 V/us ramp)
+*   v_rise_v, v_rise_fast_v        VRECT at the release
+*   hyst_mv, hyst_fast_mv          the release less the assertion, in mV
+*   vref_err_rise_pct, _fall_pct   VREF's error at the slow release and assertion (and _fast_ likewise)
+*   vref_err_pct                   the largest of the four errors, by magnitude
 
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -25,25 +29,65 @@ rst: reset thresholds of maegate (rising threshold and hysteresis) on a slow VRE
 xdut rfp rfn vrect vout rstn en 0 maegate
 xcoil rfp rfn 0 amp coil
 vamp amp 0 0
-
-* enable held high from VRECT through 10 kohm
 ren en vrect 10k
 
-* the ramp: up over 40 ms, 2 ms at the top, down over 40 ms
-vramp vr 0 pwl(0 0 40m 1.2 42m 1.2 82m 0)
+* the ramp: slow by default, the control section switches to the fast one
+.param slow=1
+vramp vr 0 pwl(0 0 {40m*slow+1u*(1-slow)} {1.2*slow+0.75*(1-slow)} {40.5m*slow+11u*(1-slow)} {1.2*slow+0.75*(1-slow)}
++ {41m*slow+11.45u*(1-slow)} 1.2 {42m*slow+16.45u*(1-slow)} 1.2 {82m*slow+17.65u*(1-slow)} 0)
 rsrc vr vrect 10
 
-.save v(vrect) v(xdut.dec)
-* 20 us steps at most: VRECT moves 0.6 mV per step
-.tran 10u 82m 0 20u uic
+.save v(vrect) v(xdut.dec) v(xdut.vref)
 
 .control
-run
+set noaskquit
+
+* ---- slow ramp: 20 us steps at most (0.6 mV of VRECT)
+tran 10u 82m 0 20u uic
 let half = v(vrect)/2
-* VRECT passes 0.6 V at 20 ms going up; the top of the ramp ends at 42 ms
 meas tran v_rise_v find v(vrect) when v(xdut.dec)=half rise=1 from=20m
-meas tran v_fall_v find v(vrect) when v(xdut.dec)=half fall=1 from=42m
-let hyst_mv = (v_rise_v - v_fall_v)*1000
-print hyst_mv
+meas tran t_rise_slow when v(xdut.dec)=half rise=1 from=20m
+meas tran v_fall_slow find v(vrect) when v(xdut.dec)=half fall=1 from=42m
+meas tran t_fall_slow when v(xdut.dec)=half fall=1 from=42m
+meas tran vref_top_slow avg v(xdut.vref) from=41m to=42m
+meas tran vref_rise_slow find v(xdut.vref) at=t_rise_slow
+meas tran vref_fall_slow find v(xdut.vref) at=t_fall_slow
+let hyst_mv = (v_rise_v - v_fall_slow)*1000
+let vref_err_rise_pct = 100*(vref_rise_slow/vref_top_slow - 1)
+let vref_err_fall_pct = 100*(vref_fall_slow/vref_top_slow - 1)
+print hyst_mv vref_err_rise_pct vref_err_fall_pct
+* results live in this run's plot, so the slow errors are handed on as variables
+set err_rise_slow = $&vref_err_rise_pct
+set err_fall_slow = $&vref_err_fall_pct
+
+* ---- fast ramp, 1 V/us from 0.75 V at 11 us; the top hold ends at 16.45 us
+alterparam slow=0
+reset
+tran 1n 17.65u 0 1n uic
+let half_fast = v(vrect)/2
+meas tran v_rise_fast_v find v(vrect) when v(xdut.dec)=half_fast rise=1 from=11u
+meas tran t_rise_fast when v(xdut.dec)=half_fast rise=1 from=11u
+meas tran v_fall_fast find v(vrect) when v(xdut.dec)=half_fast fall=1 from=16.45u
+meas tran t_fall_fast when v(xdut.dec)=half_fast fall=1 from=16.45u
+meas tran vref_top_fast avg v(xdut.vref) from=15.45u to=16.45u
+meas tran vref_rise_fast find v(xdut.vref) at=t_rise_fast
+meas tran vref_fall_fast find v(xdut.vref) at=t_fall_fast
+let hyst_fast_mv = (v_rise_fast_v - v_fall_fast)*1000
+let vref_err_rise_fast_pct = 100*(vref_rise_fast/vref_top_fast - 1)
+let vref_err_fall_fast_pct = 100*(vref_fall_fast/vref_top_fast - 1)
+print hyst_fast_mv vref_err_rise_fast_pct vref_err_fall_fast_pct
+
+* ---- the worst error of the four
+let vref_err_pct = abs($err_rise_slow)
+if abs($err_fall_slow) > vref_err_pct
+  let vref_err_pct = abs($err_fall_slow)
+end
+if abs(vref_err_rise_fast_pct) > vref_err_pct
+  let vref_err_pct = abs(vref_err_rise_fast_pct)
+end
+if abs(vref_err_fall_fast_pct) > vref_err_pct
+  let vref_err_pct = abs(vref_err_fall_fast_pct)
+end
+print vref_err_pct
 .endc
 .end
