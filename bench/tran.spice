@@ -21,6 +21,7 @@
 *   release2_us             the second 1.5 V burst releases within 2 us
 *   en_low_rstn_lead_ns     EN low: RSTN low no later than the switch opens
 *   en_high_rstn_delay_ns   EN high again: a fresh reset, RSTN low at EN's rise and rising after it
+*   vout_min_released_pct   VOUT at least 90% of VRECT whenever RSTN is high (review L6)
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
 .include ../ip/clamp.spice

@@ -229,6 +229,82 @@ class Overvoltage(unittest.TestCase):
             measure.overvoltage(t, v, v, np.zeros_like(t), 2.0e-6, 3.5e-6)
 
 
+def tap_record(bump=0.02, tau=0.3e-6, second=0.0, vrect_top=1.2, drift=0.0, end=3e-6):
+    """A burst's VRECT and a TAP at 5/8 of it, off by `bump` (relative) decaying with tau from the burst,
+    plus a second bump of `second` at 2 us lasting 0.1 us; `drift` adds a slow change of ratio to the end."""
+    t = record(end, 20e-12)
+    vrect = vrect_top * (1 - np.exp(-t / 0.1e-6))
+    error = bump * np.exp(-t / tau) + second * ((t > 2e-6) & (t < 2.1e-6)) + drift * t / end
+    return t, vrect, 0.625 * vrect * (1 + error)
+
+
+class RatioTracking(unittest.TestCase):
+    def test_known_deviation(self):
+        t, vrect, tap = tap_record()
+        got = measure.ratio_tracking(t, vrect, tap, 0.0)
+        self.assertAlmostEqual(got["tap_ratio"], 0.625, places=5)
+        self.assertAlmostEqual(got["tap_ratio_err_pct"], 2.0 * np.exp(-0.5 / 0.3), delta=0.01)
+
+    def test_a_lagging_tap_reads_as_large_as_a_leading_one(self):
+        lead = measure.ratio_tracking(*tap_record(bump=0.02), 0.0)["tap_ratio_err_pct"]
+        lag = measure.ratio_tracking(*tap_record(bump=-0.04), 0.0)["tap_ratio_err_pct"]
+        self.assertAlmostEqual(lag / lead, 2.0, delta=0.01)
+
+    def test_the_worst_of_two_deviations_in_either_order(self):
+        early = measure.ratio_tracking(*tap_record(bump=0.06, second=0.01), 0.0)["tap_ratio_err_pct"]
+        late = measure.ratio_tracking(*tap_record(bump=0.02, second=0.03), 0.0)["tap_ratio_err_pct"]
+        self.assertAlmostEqual(early, 6.0 * np.exp(-0.5 / 0.3), delta=0.02)
+        self.assertAlmostEqual(late, 3.0, delta=0.02)
+
+    def test_the_window_starts_half_a_microsecond_after_the_burst(self):
+        t, vrect, tap = tap_record()
+        later = measure.ratio_tracking(t, vrect, tap, 0.2e-6)["tap_ratio_err_pct"]
+        self.assertAlmostEqual(later, 2.0 * np.exp(-0.7 / 0.3), delta=0.01)
+
+    def test_a_ratio_still_moving_at_the_end_gives_no_figure(self):
+        with self.assertRaises(measure.Void):
+            measure.ratio_tracking(*tap_record(drift=0.05), 0.0)
+
+    def test_a_store_that_never_charged_gives_no_figure(self):
+        with self.assertRaises(measure.Void):
+            measure.ratio_tracking(*tap_record(vrect_top=0.2), 0.0)
+
+
+def fall_record(slope=-50e3, at=0.8, released=True, falls=True):
+    """VRECT held at 1.2 V to 1 us, then falling at `slope` (V/s); RSTN follows VOUT = VRECT until VRECT
+    reaches `at`, then drops to 0."""
+    t = record(14e-6, 2e-9)
+    vrect = np.where(t < 1e-6, 1.2, 1.2 + slope * (t - 1e-6))
+    vout = vrect.copy()
+    rstn = np.where(vrect > at, vout, 0.0) if falls else vout.copy()
+    if not released:
+        rstn = np.where(t < 1.5e-6, 0.0, rstn)
+    return t, vrect, vout, rstn
+
+
+class ResetLevel(unittest.TestCase):
+    def test_known_level_and_slope(self):
+        got = measure.reset_level(*fall_record(), 1e-6)
+        self.assertAlmostEqual(got["vrect_at_reset_v"], 0.8, delta=0.001)
+        self.assertAlmostEqual(got["vrect_slope_mv_us"], -50, delta=0.5)
+
+    def test_a_later_reset_reads_lower(self):
+        got = measure.reset_level(*fall_record(at=0.7), 1e-6)
+        self.assertAlmostEqual(got["vrect_at_reset_v"], 0.7, delta=0.001)
+
+    def test_a_faster_fall_reads_a_steeper_slope(self):
+        got = measure.reset_level(*fall_record(slope=-100e3), 1e-6)
+        self.assertAlmostEqual(got["vrect_slope_mv_us"], -100, delta=1)
+
+    def test_reset_low_when_the_fall_begins_gives_no_figure(self):
+        with self.assertRaises(measure.Void):
+            measure.reset_level(*fall_record(released=False), 1e-6)
+
+    def test_a_reset_that_never_falls_gives_no_figure(self):
+        with self.assertRaises(measure.Void):
+            measure.reset_level(*fall_record(falls=False), 1e-6)
+
+
 SCHEDULE = {"burst1": 0.0, "step_down": 2.0e-6, "step_up": 3.0e-6, "ov_up": 3.5e-6, "ov_down": 4.5e-6,
             "rf_off1": 5.0e-6, "burst11": 6.0e-6, "rf_off2": 8.0e-6, "burst2": 8.5e-6, "en_low": 10.5e-6,
             "en_high": 10.9e-6, "end": 11.5e-6}
@@ -298,6 +374,24 @@ class Tran(unittest.TestCase):
         self.assertGreater(fig["rfoff_margin_ns"], 0)
         self.assertAlmostEqual(fig["rfoff_vout_at_reset_pct"], 100 * (1 - 0.005 / np.interp(5.08e-6, [5.0e-6, 5.25e-6], [1.23, 0.5])), delta=0.5)
 
+    def test_vout_under_90_percent_while_released(self):
+        fig, missed = measure.tran(*tran_record(), SCHEDULE)
+        self.assertAlmostEqual(fig["vout_min_released_pct"], 100 * (1 - 0.005 / np.interp(5.08e-6, [5.0e-6, 5.25e-6], [1.23, 0.5])), delta=0.1)
+        for first, second in ((0.85, 0.95), (0.95, 0.85)):
+            t, vrect, vout, rstn, sg = tran_record()
+            vout = np.where((t > 2.5e-6) & (t < 2.6e-6), vrect * first, vout)
+            vout = np.where((t > 11.2e-6) & (t < 11.3e-6), vrect * second, vout)
+            rstn = np.where(rstn > 0, vout, 0.0)
+            fig, missed = measure.tran(t, vrect, vout, rstn, sg, SCHEDULE)
+            self.assertAlmostEqual(fig["vout_min_released_pct"], 85.0, delta=0.01)
+            self.assertIn("vout_90pct", missed)
+
+    def test_a_sag_after_the_reset_is_not_counted(self):
+        t, vrect, vout, rstn, sg = tran_record()
+        vout = np.where((t > 5.09e-6) & (t < 5.1e-6), vrect * 0.5, vout)
+        fig, missed = measure.tran(t, vrect, vout, rstn, sg, SCHEDULE)
+        self.assertNotIn("vout_90pct", missed)
+
     def test_vout_gap_takes_the_worst_rise_in_either_order(self):
         for first, second in ((0.02, 0.06), (0.06, 0.02)):
             t, vrect, vout, rstn, sg = tran_record()
@@ -358,10 +452,45 @@ class Post(unittest.TestCase):
         amp = np.interp(t, [0, 2.3e-9], [0, 1.5])
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "burst.raw"
-            write_raw(path, {"time": t, "v(vrect)": vrect, "v(vout)": vout, "v(rstn)": rstn, "v(amp)": amp})
+            write_raw(path, {"time": t, "v(vrect)": vrect, "v(vout)": vout, "v(rstn)": rstn, "v(amp)": amp,
+                             "v(xdut.tap)": 0.625 * vrect})
             code, out, err = self.run_post("burst", path)
         self.assertEqual(code, 0, err)
         self.assertIn("t_release_us = 1.30", out)
+        self.assertIn("tap_ratio = 0.625", out)
+
+    def test_burst_without_tap_fails(self):
+        t, vrect, vout, rstn = burst_record(1.3e-6)
+        amp = np.interp(t, [0, 2.3e-9], [0, 1.5])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "burst.raw"
+            write_raw(path, {"time": t, "v(vrect)": vrect, "v(vout)": vout, "v(rstn)": rstn, "v(amp)": amp})
+            code, out, err = self.run_post("burst", path)
+        self.assertEqual(code, 1)
+        self.assertIn("v(xdut.tap)", err)
+        self.assertEqual(out, "")
+
+    def test_slowfall_figures_from_a_file(self):
+        t, vrect, vout, rstn = fall_record()
+        amp = np.interp(t, [0, 2.3e-9, 1e-6, 14e-6], [0, 1.5, 1.5, 0.8])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "slowfall.raw"
+            write_raw(path, {"time": t, "v(vrect)": vrect, "v(vout)": vout, "v(rstn)": rstn, "v(amp)": amp})
+            code, out, err = self.run_post("slowfall", path)
+        self.assertEqual(code, 0, err)
+        found = dict(line.split(" = ") for line in out.splitlines())
+        self.assertAlmostEqual(float(found["vrect_at_reset_v"]), 0.8, delta=0.001)
+        self.assertAlmostEqual(float(found["vrect_slope_mv_us"]), -50, delta=0.5)
+
+    def test_slowfall_that_never_falls_fails(self):
+        t, vrect, vout, rstn = fall_record()
+        amp = np.interp(t, [0, 2.3e-9], [0, 1.5])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "slowfall.raw"
+            write_raw(path, {"time": t, "v(vrect)": vrect, "v(vout)": vout, "v(rstn)": rstn, "v(amp)": amp})
+            code, out, err = self.run_post("slowfall", path)
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
 
     def test_tran_envelope_out_of_sequence_fails(self):
         t = record(1e-6, 1e-9)

@@ -1,4 +1,4 @@
-"""maegate's waveform measures: the figures of the steady, burst, step, ovp and tran benches.
+"""maegate's waveform measures: the figures of the steady, burst, step, ovp, slowfall and tran benches.
 
 Every function takes sampled waveforms (numpy arrays on one time axis, not necessarily uniform) and returns
 its figures, or raises Void when the run cannot give them (a reset that never released, a store still
@@ -203,6 +203,44 @@ def overvoltage(t, vrect, vout, rstn, t_up, t_down, blocks=100):
             "dip_mv": 1e3 * (before - float(np.min(means))), "vout_before_v": before}
 
 
+def ratio_tracking(t, vrect, tap, t_burst, after=0.5e-6, blocks=100):
+    """TAP's ratio to VRECT in a burst (review L4): the largest deviation, in percent, of the cycle-mean
+    ratio from its settled value, over the whole cycles from `after` past the burst to the end of the
+    record. The settled ratio is that of the means over the last `blocks` cycles, and must differ from the
+    `blocks` cycles before them by under 0.1%. VRECT must stay above 0.3 V through the window."""
+    start = t_burst + after
+    span = blocks * PERIOD
+    if t[-1] - 2 * span < start:
+        raise Void("the record ends too soon after the burst for a settled ratio")
+    settled = mean(t, tap, t[-1] - span, t[-1]) / mean(t, vrect, t[-1] - span, t[-1])
+    before = mean(t, tap, t[-1] - 2 * span, t[-1] - span) / mean(t, vrect, t[-1] - 2 * span, t[-1] - span)
+    if abs(before / settled - 1) >= 1e-3:
+        raise Void(f"TAP/VRECT still moves by {100 * abs(before / settled - 1):.3g}% per {blocks} cycles at the end")
+    _, taps = cycle_means(t, tap, start, t[-1])
+    _, rects = cycle_means(t, vrect, start, t[-1])
+    if np.min(rects) < 0.3:
+        raise Void(f"VRECT is {np.min(rects):.3g} V after the burst, too low for a ratio")
+    worst = np.max(np.abs(taps / rects / settled - 1))
+    return {"tap_ratio_err_pct": 100 * float(worst), "tap_ratio": float(settled)}
+
+
+def reset_level(t, vrect, vout, rstn, t_from, lead=1e-6):
+    """A reset on a fall that begins at t_from (review L3): RSTN must be high at t_from, and its first fall
+    after it (as rstn_edges reads it) is the reset. Returns VRECT then and VRECT's mean slope over the
+    `lead` before it (cycle means at both ends), in mV/us, negative for a fall."""
+    if not is_high(t, rstn, vout, t_from):
+        raise Void("RSTN was not high when the fall began, so no reset level can be read")
+    falls = [x for x in rstn_edges(t, rstn, vout)[1] if x > t_from]
+    if not falls:
+        raise Void("RSTN never fell during the fall")
+    at = falls[0]
+    if at - lead - PERIOD < t[0]:
+        raise Void("the reset comes too early in the record for its slope")
+    now = mean(t, vrect, at - PERIOD, at)
+    earlier = mean(t, vrect, at - lead - PERIOD, at - lead)
+    return {"vrect_at_reset_v": float(np.interp(at, t, vrect)), "vrect_slope_mv_us": 1e-3 * (now - earlier) / lead}
+
+
 def switch_off(t, vrect, vout, rstn, sg, t_event, t_until):
     """After an event that must open the switch (RF off, EN low): when RSTN is asserted while the load still
     has its supply (RSTN below 40% of VOUT with VOUT above 0.5 V; a RSTN that only follows a collapsing VOUT
@@ -283,5 +321,15 @@ def tran(t, vrect, vout, rstn, sg, schedule):
         if closed is not None:
             fig["en_high_rstn_delay_ns"] = 1e9 * (again[0] - closed)
     judge("en_high", not is_high(t, rstn, vout, s["en_high"]) and bool(again))
+    # 12. VOUT at least 90% of VRECT whenever RSTN is high (review L6)
+    ratios = []
+    for rise in rises:
+        fall = min([x for x in falls if x > rise], default=t_end)
+        inside = (t >= rise) & (t < fall) & (vrect > 0)
+        if np.any(inside):
+            ratios.append(float(np.min(vout[inside] / vrect[inside])))
+    if ratios:
+        fig["vout_min_released_pct"] = 100 * min(ratios)
+    judge("vout_90pct", bool(ratios) and min(ratios) >= 0.9)
     fig["misses"] = len(miss)
     return fig, miss

@@ -2,7 +2,7 @@
 
     python tools/post.py BENCH [RAW]
 
-BENCH is steady, burst, step, ovp or tran; RAW defaults to $SIGNOFF_DIR/BENCH.raw. Figures go to standard
+BENCH is steady, burst, step, ovp, slowfall or tran; RAW defaults to $SIGNOFF_DIR/BENCH.raw. Figures go to standard
 output as 'name = number'. A run that can't give its figures (measure.Void) or a file that can't be read
 (raw.RawError) prints the reason to standard error and exits with 1, so that no figure stands for it.
 
@@ -48,7 +48,9 @@ def figures(bench, plot):
         raise measure.Void("the amplitude never changes, so the bench has no event to time")
     if bench == "burst":
         seconds, level = measure.release(t, vrect, vout, rstn, envelope[0][0])
-        return {"t_release_us": 1e6 * seconds, "vout_release_v": level}
+        tap, = need(plot, "v(xdut.tap)")
+        return {"t_release_us": 1e6 * seconds, "vout_release_v": level,
+                **measure.ratio_tracking(t, vrect, tap, envelope[0][0])}
     if bench == "step":
         return measure.settle(t, vout, rstn, envelope[-1][0])
     if bench == "ovp":
@@ -56,6 +58,11 @@ def figures(bench, plot):
         if top + 1 >= len(envelope):
             raise measure.Void("the overvoltage never returns to the working amplitude")
         return measure.overvoltage(t, vrect, vout, rstn, envelope[top][0], envelope[top + 1][0])
+    if bench == "slowfall":
+        levels = [level for _, level in envelope]
+        if len(levels) < 2 or any(b >= a for a, b in zip(levels, levels[1:])):
+            raise measure.Void(f"the slowfall envelope should rise once and then only fall: {envelope}")
+        return measure.reset_level(t, vrect, vout, rstn, envelope[1][0])
     if bench == "tran":
         levels = [round(level, 3) for _, level in envelope]
         if levels != TRAN_LEVELS:
@@ -70,7 +77,7 @@ def figures(bench, plot):
         found, missed = measure.tran(t, vrect, vout, rstn, sg, schedule)
         print("missed conditions: " + (", ".join(missed) if missed else "none"))
         return found
-    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, tran")
+    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, slowfall, tran")
 
 
 def main(argv):
