@@ -8,12 +8,18 @@
 .subckt por VRECT VOUT VSS TAP VREF NB REFOK EN DEC RSTN
 
 * ---- comparator, stage 1
-* tail: three units of the reference's NB (~150 nA tt)
+* tail: eight units of the reference's NB (~400 nA tt): what the falling decision on a slow fall
+* needs (about 15 mV of VRECT late at 20 mV/us); the tail sits at ~50 mV of VDS, so it starves a little
 xmt1 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt7 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt8 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input units 8/0.5 in weak inversion: the trips are TAP = VREF + nVt*ln(4/2) asserted and
-* VREF + nVt*ln(1/2) released, about +-24 mV at TAP and 80 mV of hysteresis at VRECT
+* VREF + nVt*ln(1/2) released, about +-25 mV at TAP, 80 to 100 mV of hysteresis at VRECT
 xmia n1 TAP  tail  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmib n1 TAP  tail  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmra n2 VREF tail  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -22,13 +28,13 @@ xmrc n2 VREF steer VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 xmrd n2 VREF steer VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * steering switch, closed while asserted; ~1 mV of drop at the tail current
 xmsw steer asserted tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror 60/0.15: short for headroom, wide for matching (2.8 mV sigma, 1:1 at TAP)
-xmla n2 n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmlb n1 n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* mirror 30/0.15: short for headroom (long pfet_01v8 need ~0.7 V of Vsg), 4.5 um2 for matching
+xmla n2 n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmlb n1 n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * ---- comparator, stage 2: n1 against n2
-xm8 n8  n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm9 out n1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm8 n8  n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm9 out n1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1.25:1, so n1 = n2 reads asserted (out low)
 xm10 n8  n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm11 out n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -37,7 +43,7 @@ xm11 out n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.
 xs1p asserted out VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs1n asserted out VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- brown-out: a fast fall (lag detector) below ~0.9 V (level pair) asserts, no bias in its path
+* ---- brown-out: a fast fall (lag detector) below ~0.95 V (level pair) asserts, no bias in its path
 * delayed is VRECT through 0.5 Mohm and 1 pF (0.5 us); it powers the lag detector's gates
 xrd VRECT delayed VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xcd delayed VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -87,8 +93,9 @@ xmpr4 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmpr5 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr6 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr7 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpm0 lmir lmir supply supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpm1 low  lmir supply supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpm0 lmir lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpm1 low  lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpsw pairsup steady supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmptail ntail falling VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * low held down at rest, so the pair starts from "above the level" when it turns on
 xmprst low steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,6 +166,7 @@ cw_falling  falling  VSS 1f
 cw_hold     hold     VSS 1f
 cw_supply   supply   VSS 1f
 cw_ntail    ntail    VSS 1f
+cw_pairsup  pairsup  VSS 1f
 cw_low      low      VSS 1f
 cw_lmir     lmir     VSS 1f
 cw_brownb   brownb   VSS 1f
