@@ -45,11 +45,11 @@ xenp en enb vrect vrect sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xenn en enb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ic v(vrect)=0
-.save v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.sg)
+.save v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.gate)
 .tran 50p 11.5u 0 50p uic
 .control
 set filetype=binary
 run
-write tran.raw v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.sg)
+write tran.raw v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.gate)
 .endc
 .end

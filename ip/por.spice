@@ -80,9 +80,11 @@ xmhs lag steady hold delayed sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * gates, still ~0.2 V above VRECT while VRECT passes 0.9 V on a fall
 xrs VRECT supply VSS sky130_fd_pr__res_high_po w=0.35 l=108
 xcs supply VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* level pair, NMOS, on supply: two TAP units against eight VREF units mirrored 1:1 into low, so low is
-* pulled up while TAP < VREF + nVt*ln(4), VRECT below ~0.95 V at tt. Its tail only conducts while
-* falling (a few uA), so the pair decides in a few ns and costs nothing at rest.
+* level pair, NMOS, on supply: two TAP units against eight VREF units mirrored 1:2 into low, so low is
+* pulled up while TAP < VREF + nVt*ln(8), VRECT below ~0.95 V at tt. Its tail only conducts while
+* falling (a few uA), so the pair decides in a few ns and costs nothing at rest. After an overvoltage
+* the lag detector is still firing when RF goes off, so the pair starts balanced near its level: the
+* 1:2 mirror and the wide tail make it rise ~0.1 V sooner there.
 xmpt0 low  TAP   ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt1 low  TAP   ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpr0 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,9 +97,13 @@ xmpr6 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmpr7 lmir VREF  ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpm0 lmir lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpm1 low  lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpm2 low  lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmptail ntail falling VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* at rest the mirror's supply is switched off, its gate held at supply and low held down, so the pair
+* draws nothing and starts from "above the level" when it turns on; a gate left low had the mirror
+* lift low for a few ns at turn-on, which the latch below then kept (a false reset at an overvoltage's end)
 xmpsw pairsup steady supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmptail ntail falling VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* low held down at rest, so the pair starts from "above the level" when it turns on
+xmpoff lmir falling supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmprst low steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * brownb = nand(low, falling): both the fall and the level; brown = not brownb, both on supply
 xb1pa brownb low     supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -73,7 +73,7 @@ def figures(bench, plot):
         names = ["burst1", "step_down", "step_up", "ov_up", "ov_down", "rf_off1", "burst11", "rf_off2", "burst2"]
         schedule = {name: time for name, (time, _) in zip(names, envelope)}
         schedule |= {"en_low": enable[0][0], "en_high": enable[1][0], "end": float(t[-1])}
-        sg, = need(plot, "v(xdut.xlsw.sg)")
+        sg, = need(plot, "v(xdut.xlsw.gate)")
         found, missed = measure.tran(t, vrect, vout, rstn, sg, schedule)
         print("missed conditions: " + (", ".join(missed) if missed else "none"))
         return found
