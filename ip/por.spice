@@ -99,11 +99,14 @@ xmpm0 lmir lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xmpm1 low  lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpm2 low  lmir pairsup supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmptail ntail falling VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* at rest the mirror's supply is switched off, its gate held at supply and low held down, so the pair
-* draws nothing and starts from "above the level" when it turns on; a gate left low had the mirror
-* lift low for a few ns at turn-on, which the latch below then kept (a false reset at an overvoltage's end)
+* at rest the mirror's supply is switched off, its gate parked on a replica diode at ~10 nA and low held
+* down, so the pair draws nothing and starts just under its working point. A gate left floating low
+* lifted low for a few ns at turn-on, which the latch kept (a false reset at an overvoltage's end); one
+* held at supply took ~70 ns to come down at ss_cold (the reset at 0.6 V on RF off)
 xmpsw pairsup steady supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpoff lmir falling supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrep  replica replica supply supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrepn replica NB      VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpoff lmir    steady  replica VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmprst low steady VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * brownb = nand(low, falling): both the fall and the level; brown = not brownb, both on supply
 xb1pa brownb low     supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,8 +115,13 @@ xb1na brownb low     bstack VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xb1nb bstack falling VSS    VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb2p brown brownb supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb2n brown brownb VSS    VSS    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* latch: low held up once brownb falls, until supply decays; a pair near its level can't undo it
-xmlatch low brownb supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* latch: low held up once brownb falls, so the pair regenerates through its level. It runs from pairsup,
+* so it lets go when the fall ends: from supply it held for as long as supply stood, and a brown-out at
+* power-up kept the reset asserted at 1.2 V in one ff_hot sample.
+xmlatch low brownb pairsup supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* brown also pulls the comparator's output to asserted, so its steering holds the reset after the fall
+* until VRECT is back above the rising trip
+xmbo out brown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * brown pulls DEC and RSTN down itself; it swings to supply, above VRECT in a fall
 xmbd DEC  brown VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbr RSTN brown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -173,6 +181,7 @@ cw_hold     hold     VSS 1f
 cw_supply   supply   VSS 1f
 cw_ntail    ntail    VSS 1f
 cw_pairsup  pairsup  VSS 1f
+cw_replica  replica  VSS 1f
 cw_low      low      VSS 1f
 cw_lmir     lmir     VSS 1f
 cw_brownb   brownb   VSS 1f
