@@ -21,6 +21,7 @@
 *   release2_us             the second 1.5 V burst releases within 2 us
 *   en_low_rstn_lead_ns     EN low: RSTN low no later than the switch opens
 *   en_high_rstn_delay_ns   EN high again: a fresh reset, RSTN low at EN's rise and rising after it
+*   vout_min_released_pct   VOUT at least 90% of VRECT whenever RSTN is high (review L6)
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
 .include ../ip/clamp.spice
@@ -44,11 +45,11 @@ xenp en enb vrect vrect sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xenn en enb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ic v(vrect)=0
-.save v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.sg)
+.save v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.gate)
 .tran 50p 11.5u 0 50p uic
 .control
 set filetype=binary
 run
-write tran.raw v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.sg)
+write tran.raw v(vrect) v(vout) v(rstn) v(amp) v(enb) v(en) v(xdut.xlsw.gate)
 .endc
 .end

@@ -2,7 +2,7 @@
 
     python tools/post.py BENCH [RAW]
 
-BENCH is steady, burst, step, ovp, tran, clamp_share, clamp_step or chatter; RAW defaults to
+BENCH is steady, burst, step, ovp, slowfall, tran, clamp_share, clamp_step or chatter; RAW defaults to
 $SIGNOFF_DIR/BENCH.raw. Figures go to standard output as 'name = number'. A run that can't give its figures
 (measure.Void) or a file that can't be read (raw.RawError) prints the reason to standard error and exits with
 1, so that no figure stands for it.
@@ -57,7 +57,9 @@ def figures(bench, plot):
         raise measure.Void("the amplitude never changes, so the bench has no event to time")
     if bench == "burst":
         seconds, level = measure.release(t, vrect, vout, rstn, envelope[0][0])
-        return {"t_release_us": 1e6 * seconds, "vout_release_v": level}
+        tap, = need(plot, "v(xdut.tap)")
+        return {"t_release_us": 1e6 * seconds, "vout_release_v": level,
+                **measure.ratio_tracking(t, vrect, tap, envelope[0][0])}
     if bench == "step":
         return measure.settle(t, vout, rstn, envelope[-1][0])
     if bench == "ovp":
@@ -73,6 +75,11 @@ def figures(bench, plot):
         return measure.step_ring(t, vrect, envelope[-1][0], float(t[-1]))
     if bench == "chatter":
         return measure.chatter(t, rstn, vout, envelope)
+    if bench == "slowfall":
+        levels = [level for _, level in envelope]
+        if len(levels) < 2 or any(b >= a for a, b in zip(levels, levels[1:])):
+            raise measure.Void(f"the slowfall envelope should rise once and then only fall: {envelope}")
+        return measure.reset_level(t, vrect, vout, rstn, envelope[1][0])
     if bench == "tran":
         levels = [round(level, 3) for _, level in envelope]
         if levels != TRAN_LEVELS:
@@ -83,12 +90,12 @@ def figures(bench, plot):
         names = ["burst1", "step_down", "step_up", "ov_up", "ov_down", "rf_off1", "burst11", "rf_off2", "burst2"]
         schedule = {name: time for name, (time, _) in zip(names, envelope)}
         schedule |= {"en_low": enable[0][0], "en_high": enable[1][0], "end": float(t[-1])}
-        sg, = need(plot, "v(xdut.xlsw.sg)")
+        sg, = need(plot, "v(xdut.xlsw.gate)")
         found, missed = measure.tran(t, vrect, vout, rstn, sg, schedule)
         print("missed conditions: " + (", ".join(missed) if missed else "none"))
         return found
-    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, tran, clamp_share, "
-                     "clamp_step, chatter")
+    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, slowfall, tran, "
+                     "clamp_share, clamp_step, chatter")
 
 
 def main(argv):
