@@ -15,7 +15,7 @@ xr8 upper2 VRECT  VSS sky130_fd_pr__res_high_po w=0.35 l=750
 
 * fast edges split by capacitance in the same 5:3 ratio; the upper MIM is trimmed for the resistors'
 * own capacitance and the comparator's input gates on TAP
-xctop TAP VRECT sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xctop TAP VRECT sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xcbot TAP VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 cw_lower1 lower1 VSS 1f
