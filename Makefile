@@ -1,4 +1,4 @@
-# maegate: make tran-typ, corners, crossings and test; every target sets up what it needs (build/venv).
+# maegate: make tran-typ, corners, crossings, layout and test; every target sets up what it needs (build/venv).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -12,7 +12,7 @@ JOBS ?= 4
 MC ?= 40
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 
-.PHONY: all venv layout tran-typ corners clamp-iv chatter-sweep test unit cases signoff clean
+.PHONY: all venv layout tran-typ corners crossings clamp-iv chatter-sweep test unit cases signoff clean
 
 all: test
 
@@ -44,6 +44,20 @@ corners: $(VPY)
 	$(VPY) tools/record.py "Corners and mismatch" "make corners MC=$(MC)" build/corners.log build/corners-mc.log \
 	  > doc/records/corners.md && exit $$status
 
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI: slow and cold, passives
+# against transistors (ss with res/cap low, ff with res/cap high), and fast and hot at 0.9 V. The crossing corners
+# live in bench/sweeps.toml, so CI never runs them.
+CROSS_BENCHES := rect_alone clamp_iv rst startup burst
+crossings: $(VPY) layout
+	mkdir -p build doc/records
+	status=0; \
+	signoff sim $(SWEEPS) $(CROSS_BENCHES) --corner ss_cold,ss_rc_low,ff_rc_high -j $(JOBS) --out build/crossings \
+	  | tee build/crossings.log || status=1; \
+	signoff sim $(SWEEPS) rect_alone burst --corner ff_hot --at amp=0.9 -j $(JOBS) --out build/crossings-low \
+	  | tee build/crossings-low.log || status=1; \
+	$(VPY) tools/record.py "Crossings" "make crossings" build/crossings.log build/crossings-low.log \
+	  > doc/records/crossings.md && exit $$status
+
 # CI's command: the measures' tests, the project's own cases, then the sign-off of every configuration.
 test: unit cases signoff
 
@@ -53,7 +67,7 @@ unit: $(VPY)
 cases: $(VPY)
 	$(VPY) tests/run_cases.py
 
-signoff: $(VPY)
+signoff: $(VPY) layout
 	@echo "== open items (signoff/pending) =="; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
