@@ -1,11 +1,10 @@
-* por: reset detector of maegate (decision DEC, reset RSTN)
-*
-* A two-stage comparator holds TAP against VREF, with hysteresis from its own output steering three
-* more VREF-side units in while asserted. A fall too fast for it (RF off into the load) is caught by the
-* brown-out path: a lag detector on a delayed copy of VRECT and a level pair (VRECT below ~0.95 V at tt),
-* both needed, so a fall that ends higher (an amplitude step, the end of an overvoltage) does not assert.
+* por: reset detector (decision DEC, reset RSTN)
 
 .subckt por VRECT VOUT VSS TAP VREF NB REFOK EN DEC RSTN
+
+* A fall too fast for the comparator (RF off into the load) is caught by the brown-out path, a lag
+* detector AND a level pair, so a fall that ends higher (an amplitude step, the end of an overvoltage)
+* does not assert.
 
 * ---- comparator, stage 1
 * tail: eight units of the reference's NB (~400 nA tt): what the falling decision on a slow fall
