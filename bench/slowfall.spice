@@ -1,9 +1,4 @@
-* maegate slowfall: reset on a slow fall of the amplitude (review L3)
-*
-* Released at 1.5 V into 10 kohm from an empty store, as the ovp bench does. From 1.5 us the amplitude falls
-* to 1.2 V at 0.1 V/us (VRECT ~0.91 V, above every corner's falling trip), then to 0.95 V at 16 mV/us, so
-* VRECT passes the falling trip at about 20 mV/us, below the brown-out path's lag threshold. tools/post.py slowfall prints vrect_at_reset_v, VRECT
-* when RSTN falls, and vrect_slope_mv_us, its mean slope over the microsecond before.
+* maegate slowfall: reset on a slow fall of the amplitude
 .param rload=10k
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -14,6 +9,8 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* released at 1.5 V from an empty store, then 0.1 V/us to 1.2 V (above every falling trip) and 16 mV/us
+* to 0.95 V, so VRECT passes the falling trip at ~20 mV/us, under the brown-out path's lag threshold
 vamp amp 0 pwl(0 0 2.3n 1.5 1.5u 1.5 4.5u 1.2 20.1u 0.95)
 xcoil cp cn 0 amp coil
 vip cp rfp 0

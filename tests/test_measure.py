@@ -270,12 +270,12 @@ class RatioTracking(unittest.TestCase):
             measure.ratio_tracking(*tap_record(vrect_top=0.2), 0.0)
 
 
-def fall_record(slope=-50e3, at=0.8, released=True, falls=True):
+def fall_record(slope=-50e3, at=0.8, released=True, falls=True, sag=0.0):
     """VRECT held at 1.2 V to 1 us, then falling at `slope` (V/s); RSTN follows VOUT = VRECT until VRECT
-    reaches `at`, then drops to 0."""
+    reaches `at`, then drops to 0. With `sag`, VOUT falls that fraction under VRECT at 0.9 V and below."""
     t = record(14e-6, 2e-9)
     vrect = np.where(t < 1e-6, 1.2, 1.2 + slope * (t - 1e-6))
-    vout = vrect.copy()
+    vout = np.where(vrect > 0.9, vrect, (1 - sag) * vrect)
     rstn = np.where(vrect > at, vout, 0.0) if falls else vout.copy()
     if not released:
         rstn = np.where(t < 1.5e-6, 0.0, rstn)
@@ -287,6 +287,11 @@ class ResetLevel(unittest.TestCase):
         got = measure.reset_level(*fall_record(), 1e-6)
         self.assertAlmostEqual(got["vrect_at_reset_v"], 0.8, delta=0.001)
         self.assertAlmostEqual(got["vrect_slope_mv_us"], -50, delta=0.5)
+
+    def test_vout_tracking_while_released(self):
+        self.assertAlmostEqual(measure.reset_level(*fall_record(), 1e-6)["vout_min_released_pct"], 100, delta=0.01)
+        got = measure.reset_level(*fall_record(sag=0.15), 1e-6)
+        self.assertAlmostEqual(got["vout_min_released_pct"], 85, delta=0.01)
 
     def test_a_later_reset_reads_lower(self):
         got = measure.reset_level(*fall_record(at=0.7), 1e-6)

@@ -227,7 +227,8 @@ def ratio_tracking(t, vrect, tap, t_burst, after=0.5e-6, blocks=100):
 def reset_level(t, vrect, vout, rstn, t_from, lead=1e-6):
     """A reset on a fall that begins at t_from (review L3): RSTN must be high at t_from, and its first fall
     after it (as rstn_edges reads it) is the reset. Returns VRECT then and VRECT's mean slope over the
-    `lead` before it (cycle means at both ends), in mV/us, negative for a fall."""
+    `lead` before it (cycle means at both ends), in mV/us, negative for a fall, and the lowest VOUT/VRECT
+    from t_from to the reset (review L6)."""
     if not is_high(t, rstn, vout, t_from):
         raise Void("RSTN was not high when the fall began, so no reset level can be read")
     falls = [x for x in rstn_edges(t, rstn, vout)[1] if x > t_from]
@@ -238,7 +239,9 @@ def reset_level(t, vrect, vout, rstn, t_from, lead=1e-6):
         raise Void("the reset comes too early in the record for its slope")
     now = mean(t, vrect, at - PERIOD, at)
     earlier = mean(t, vrect, at - lead - PERIOD, at - lead)
-    return {"vrect_at_reset_v": float(np.interp(at, t, vrect)), "vrect_slope_mv_us": 1e-3 * (now - earlier) / lead}
+    inside = (t >= t_from) & (t < at) & (vrect > 0)
+    return {"vrect_at_reset_v": float(np.interp(at, t, vrect)), "vrect_slope_mv_us": 1e-3 * (now - earlier) / lead,
+            "vout_min_released_pct": 100 * float(np.min(vout[inside] / vrect[inside]))}
 
 
 def switch_off(t, vrect, vout, rstn, sg, t_event, t_until):
