@@ -257,7 +257,7 @@ Development runs: div and por with stand-ins (VREF 0.425 V from a source, NB fro
 - Cost: start-up `signoff sim signoff/maegate.toml startup --corner tt` 1.79 us (was 1.59 to 1.68 us: NB carries
   one more unit gate and VREF four small ones; see F-4 for the fix); iq 0.860 uA tt.
 
-### P-8. At ss_cold the brown-out still does not fire after the overvoltage (open, see the pending list)
+### P-8. At ss_cold the brown-out still does not fire after the overvoltage (closed by F-5 and P-9)
 - Seen: `signoff sim signoff/maegate.toml tran --corner ss_cold`: misses 1 (brownout): RF off at 5.0 us, 0.5 us
   after the overvoltage; the switch gate stays at 0 V; VOUT collapses from VRECT ~0.79 V with the switch closed
   (its Ron rises steeply below ~0.8 V at ss_cold), RSTN follows VOUT down.
@@ -271,6 +271,40 @@ Development runs: div and por with stand-ins (VREF 0.425 V from a source, NB fro
   at 0.75 V.
 - Fix: open; it rests on the reference's recovery after an overvoltage (F-2): the VREF network needs more
   current in Md, or a VREF that does not ride the line up during an overvoltage.
+
+### P-9. The detector pared back once VREF was valid (review L3, L5)
+- Change: with F-5 in place, the REFOK hold, the equaliser, the bias flag and the output clamp went. The
+  comparator is the plain two-stage one, with hysteresis from its output steering three more VREF-side units
+  in while asserted. The brown-out path is one lag detector AND an NMOS level pair whose tail conducts only
+  while VRECT falls.
+- Seen on the way: the comparator was ~50 mV of VRECT late on a 50 mV/us fall. Fix: eight NB units of tail
+  and half the load, ~15 mV late at 20 mV/us. The level pair's mirror, held down at rest, drew 1.2 uA through
+  the pair. Fix: switched off at rest.
+- Seen: after an overvoltage the lag detector still fires at RF off, so the level pair starts balanced near
+  its level and at ss_cold asserted only at VRECT 0.75 V (block run). Fix: the pair mirrored 1:2 with a wider
+  tail (0.85 V). Its mirror gate, left low at rest, lifted the output for a few ns at turn-on and the latch
+  kept it, a false reset at the end of the overvoltage. Fix: the gate parked on a replica diode at ~10 nA.
+- Seen: the latch on the level pair ran from VRECT and held while VRECT stood, so a brown-out at power-up
+  kept the reset asserted at 1.2 V in one ff_hot mismatch sample of rst. Fix: the latch runs from the pair's
+  switched supply, and the brown-out pulls the comparator's output low, so its own hysteresis holds the
+  reset until VRECT is back above the rising trip.
+- Result: `signoff sim signoff/maegate.toml tran --corner X`: misses 0 at tt, ss_cold and ff_hot, VOUT at
+  least 98.9% of VRECT whenever RSTN is high; `signoff sim signoff/maegate.toml slowfall --corner X`: reset at
+  VRECT 0.778 / 0.832 / 0.708 V (tt / ss_cold / ff_hot) on a ~20 mV/us fall, against falling trips of 0.790 /
+  0.849 / 0.715 V.
+
+### P-10. The divider: ~20 pA near the threshold, then a capacitive split that lagged (review L4)
+- Cause: a stack of diode-connected PMOS cannot carry 10 nA at 0.8 V at ss_cold and stay under the
+  quiescent row at 1.2 V at tt (its current rises ~500 times between the two).
+- Fix: eight res_high_po sections, ~200 nA at 1.2 V tt and ~120 nA at 0.8 V ss_cold, with two MIMs that
+  split fast edges in the same 5:3 ratio.
+- Seen: `signoff sim signoff/maegate.toml burst --corner X`: TAP/VRECT 1.31 / 1.37 / 0.81% (tt / ss_cold /
+  ff_hot) from its settled value 0.5 us into the burst, low, relaxing over ~1 us: the upper MIM was too small
+  for the comparator's input gates on TAP. Fix: the upper MIM from 16.2 to 16.5 um: 0.50 / 0.66 / 0.05%.
+- Cost: iq at tt 1.73 uA (`signoff sim signoff/maegate.toml iq --corner tt`; 0.85 uA with the PMOS stack).
+
+### P-11. lsw: the switch widened to 960 um
+- Seen: with 640 um, VOUT fell to 91% of VRECT at RF off at ss_cold before the reset (block run). Fix: 960 um.
 
 ## ref
 
@@ -287,7 +321,7 @@ Development runs: the reference alone, NB loaded with eight unit sinks, VREF wit
 - REFOK rose before VREF (a false-release hazard): fix, a "VREF present" term in REFOK.
 - A trip-point change in the start-up inverter helped an ss_cold collapse case but slowed the four ramps: reverted.
 
-### F-2. The first cut misses its precision, floor and REFOK budgets (open, see the pending list)
+### F-2. The first cut misses its precision, floor and REFOK budgets (closed by F-5)
 - Seen (development runs): VREF sigma 17.1 mV over 20 seeds at tt (3 sigma +-12% against +-2% budgeted); VREF
   within 2% only from 0.79 / 0.84 / 0.78 V (tt / ss_cold / ff_hot); REFOK falls late (0.48 to 0.72 V) and stays
   high after a partial collapse. In the whole circuit (`signoff sim signoff/maegate.toml startup`, each corner)
@@ -324,3 +358,19 @@ Development runs: the reference alone, NB loaded with eight unit sinks, VREF wit
   inside the 1 us stretch row). Cost: the pair's own sigma at TAP doubles (~1 to ~2 mV), small beside VREF's;
   `signoff sim signoff/maegate.toml rst --corner X` (30 samples): rising threshold 0.812 to 0.995 V at tt (met),
   0.835 to 1.012 V at ff_hot (was 1.008 V, a miss before), 0.647 to 1.073 V at ss_cold (was 0.665 to 1.067 V).
+
+### F-5. VREF taken from the core's own NMOS diode (review L2)
+- Change: VREF is the gate of the beta multiplier's NMOS diode, an NMOS Vgs at a PTAT/R current, so the PMOS
+  mirror's error reaches it only through nVt*ln(I). Short cascodes biased from a longer PMOS diode keep the
+  mirror ratio off VRECT. The start-up detector gained hysteresis and a 50 fF default on its sense node, and
+  the kick is sized so VREF overshoots by 2% at most. A PMOS gated by the kick's complement lifts NB while the
+  kick is on: NB took ~1 us to charge its ~0.5 pF of unit gates, and the comparator, unbiased, fell back to
+  asserted in a tran burst at tt.
+- Result: VREF within 2% of its settled value down to 0.64 / 0.75 / 0.60 V of VRECT (tt / ss_cold / ff_hot,
+  development runs), below every falling trip; VREF sigma 3.8 mV (0.7%) at tt over 30 samples (rst run below);
+  `signoff sim signoff/maegate.toml startup --corner X`: 0.39 / 0.57 / 0.21 us;
+  `signoff sim signoff/maegate.toml rst --corner X --samples 30`: VREF within 3.8% of settled at every release
+  and assertion (slow and 1 V/us ramps), rising trip 0.788 to 0.958 V over 3 sigma at the three corners,
+  hysteresis 74 to 106 mV.
+- Cost: VREF is 0.53 V at tt, 6% higher at ss_cold and 9% lower at ff_hot, so a block that compares with it
+  follows that spread (C-7).
