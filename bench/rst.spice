@@ -1,21 +1,4 @@
 rst: reset thresholds of maegate on a slow and a burst-speed VRECT ramp, no RF
-*
-* VRECT is forced through 10 ohm, with the coil at zero amplitude, EN tied to VRECT through 10 kohm and no
-* load. The slow ramp goes 0 -> 1.2 V in 40 ms, holds 2 ms and comes back down in 40 ms. The fast one
-* starts from 0.75 V held for 10 us, under every rising trip with the reference running, then goes
-* 0.75 -> 1.2 V at 1 V/us, holds 5 us and comes down at 1 V/us: its trips are those that the divider and
-* the comparator give at a burst's pace. The reference's own start is timed by the startup bench.
-*
-* The release is where DEC first crosses VRECT/2 upward after VRECT has passed 0.6 V, the assertion where it
-* next crosses downward after the top. VREF's error at an event is VREF then against VREF settled at the
-* same corner and sample, the mean over the last microsecond of the top hold, in percent. A DEC already
-* high at 0.6 V, or one that never falls, leaves its measure without a value and voids the run.
-*
-* Figures (no suffix: slow ramp; _fast: 1 V/us ramp)
-*   v_rise_v, v_rise_fast_v        VRECT at the release
-*   hyst_mv, hyst_fast_mv          the release less the assertion, in mV
-*   vref_err_rise_pct, _fall_pct   VREF's error at the slow release and assertion (and _fast_ likewise)
-*   vref_err_pct                   the largest of the four errors, by magnitude
 
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -31,7 +14,8 @@ xcoil rfp rfn 0 amp coil
 vamp amp 0 0
 ren en vrect 10k
 
-* the ramp: slow by default, the control section switches to the fast one
+* VRECT forced through 10 ohm; slow by default (0 to 1.2 V in 40 ms and back), and the control section
+* switches to 1 V/us from 0.75 V, under every rising trip with the reference already running
 .param slow=1
 vramp vr 0 pwl(0 0 {40m*slow+1u*(1-slow)} {1.2*slow+0.75*(1-slow)} {40.5m*slow+11u*(1-slow)} {1.2*slow+0.75*(1-slow)}
 + {41m*slow+11.45u*(1-slow)} 1.2 {42m*slow+16.45u*(1-slow)} 1.2 {82m*slow+17.65u*(1-slow)} 0)
@@ -43,6 +27,8 @@ rsrc vr vrect 10
 set noaskquit
 
 * ---- slow ramp: 20 us steps at most (0.6 mV of VRECT)
+* the release is DEC's first upward crossing of VRECT/2 after 20 ms, the assertion its next downward one;
+* VREF's error is against the mean of the top hold's last millisecond
 tran 10u 82m 0 20u uic
 let half = v(vrect)/2
 meas tran v_rise_v find v(vrect) when v(xdut.dec)=half rise=1 from=20m
