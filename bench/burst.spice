@@ -1,10 +1,5 @@
-* maegate burst: reset release after a burst from an empty store (review R7)
-*
-* The coil's envelope rises to `amp` over one RF cycle at t = 0; the store and every node start at 0.
-* tools/post.py burst prints t_release_us: from the burst to RSTN's first rise through VOUT/2, counted only
-* after VRECT has passed 0.6 V with RSTN read low there; vout_release_v, VOUT at that rise; and
-* tap_ratio_err_pct, the largest deviation of TAP/VRECT (cycle means) from its settled value from 0.5 us
-* after the burst to the end.
+* maegate burst: reset release after a burst from an empty store
+
 .param amp=1.5 rload=10k
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -15,6 +10,7 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* envelope up to amp over one RF cycle, every node from 0
 vamp amp 0 pwl(0 0 2.3045n {amp})
 xcoil cp cn 0 amp coil
 vip cp rfp 0

@@ -1,9 +1,5 @@
-* maegate iq: quiescent current from the store at `vstore`, no RF, no load (review R6)
-*
-* The store is held at `vstore` from a source through 10 ohm from t = 0; the RF pins start in the latched state
-* of the pair (RFP at the store voltage, RFN at 0) and every other node at 0 (uic). The coil is attached at no
-* RF (its series capacitors AC-couple the pins). The reset releases and closes the switch with nothing on VOUT.
-* iq_ua is the mean current drawn from the source over the last 5 us of a 20 us hold.
+* maegate iq: quiescent current from the store at vstore, no RF, no load
+
 .param vstore=1.2
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -14,6 +10,7 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* no RF; the pins start latched (RFP at the store, RFN at 0), iq_ua is the mean of the last 5 us of 20 us
 vamp amp 0 0
 xcoil rfp rfn 0 amp coil
 xdut rfp rfn vrect vout rstn en 0 maegate

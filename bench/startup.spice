@@ -1,14 +1,4 @@
-* startup: reference start-up of maegate from four supply ramps (no RF), schematic
-*
-* VRECT is forced through 10 ohm by a ramp to 1.0 V: from 0 V and from 0.4 V (settled there for 5 us
-* first), each in 10 ns and in 20 us. The coil is attached at zero amplitude, EN is tied high through
-* 10 kohm, VOUT is unloaded. For each case the deck prints the time from the end of the ramp until VREF
-* is within 2% of its settled value (the mean of the last 0.2 us) AND REFOK is high (above 0.5 V, half the
-* final VRECT), whichever is later, clipped at 0 when both were already true at the end of the ramp.
-* t_start_us is the worst of the four. A case whose reference stays off (VREF never reaches 0.3 V, or
-* REFOK never rises, or REFOK is low at the end) leaves its measures failed and prints no time, and then
-* t_start_us, which needs every case, is not printed.
-* The corner (process and temperature) comes from the header that signoff supplies.
+* startup: reference start-up of maegate from four supply ramps, no RF
 
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -21,6 +11,8 @@
 
 * supply ramp: 0 -> v0 in 10 ns at power-up, held until t0, then v0 -> 1.0 V in tr
 .param v0=0 t0=1u tr=10n
+* to 1.0 V from 0 V and from 0.4 V, each in 10 ns and in 20 us; the start is when VREF is within 2%
+* of settled and REFOK is high, the worst of the four cases
 vsup sup 0 pwl(0 0 10n {v0} {t0} {v0} {t0+tr} 1.0)
 rsup sup vrect 10
 

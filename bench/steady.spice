@@ -1,10 +1,5 @@
-* maegate steady: PCE and output in steady state, store precharged (review R7)
-*
-* The coil drives the IP at a constant amplitude `amp` from t = 0; the store starts precharged at 0.8 amp and
-* every other node at 0 (uic), so the reference starts and the reset releases as after a power-up. The figures
-* come from tools/post.py steady: the window opens once RSTN is high and VOUT is within 1% of VRECT, then
-* 100-cycle blocks follow until one differs from the block before by under 0.1% (the store no longer
-* drifts); vcr_pct, pce_pct, vout_v, pin_uw and drift_pct are that block's. RSTN low at the end voids the run.
+* maegate steady: PCE and output in steady state, store precharged
+
 .param amp=1.5 rload=10k
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -15,6 +10,7 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* constant amplitude, the store precharged to 0.8 amp, so the reference starts and the reset releases
 vamp amp 0 {amp}
 xcoil cp cn 0 amp coil
 * zero-volt ammeters: the real power into the pins is v(rfp) i(vip) + v(rfn) i(vin)

@@ -1,9 +1,5 @@
-* maegate step: output settling after an amplitude step from `amp` to `amp_step`, reset held released
-*
-* Store precharged at 0.8 amp, constant amplitude until 2.5 us, then `amp_step` over one RF cycle (the sine runs
-* on: a phase-continuous step); 2 us after the step the run ends. tools/post.py step prints t_settle_us (from the
-* step to the end of the last cycle whose mean VOUT lies outside +-1% of the final level, the mean of the last
-* 100 cycles) and reset_drops (RSTN falls after the step); the run is void unless RSTN is high at the step.
+* maegate step: output settling after an amplitude step, reset released
+
 .param amp=1.5 amp_step=1.4 rload=10k
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -14,6 +10,7 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* step from amp to amp_step at 2.5 us over one RF cycle, the sine running on
 vamp amp 0 pwl(0 {amp} 2.5u {amp} 2.5023u {amp_step})
 xcoil cp cn 0 amp coil
 vip cp rfp 0
