@@ -1,20 +1,16 @@
-* maegate clamp_iv: the clamp's current against the store voltage, slow ramp, no RF (review R1)
-*
-* The clamp with the reference, divider, detector and switch as in the top, VRECT forced from a source through
-* 10 ohm, no rectifier and no load. The store rises to 1.0 V in 1 us and waits until 5 us for the reference,
-* then ramps to 2.0 V at 5 mV/us. The clamp is fed through a zero-volt ammeter (vcl). Prints the store voltage
-* at 10 uA, 1 mA and 1.5 mA of clamp current, and the clamp current at 1.2 and 1.5 V. Past the knee the
-* clamp holds the store against the 10 ohm source, so no current is read at a fixed higher voltage.
+* maegate clamp_iv: the clamp's current against the store voltage on a slow ramp
 .include ../ip/clamp.spice
 .include ../ip/ref.spice
 .include ../ip/div.spice
 .include ../ip/por.spice
 .include ../ip/lsw.spice
 
+* store forced through 10 ohm, held at 1.0 V for the reference, then 5 mV/us
 vsrc src 0 pwl(0 0 1u 1.0 5u 1.0 205u 2.0)
 rsrc src vrect 10
+* the clamp through its ammeter
 vcl vrect vclamp 0
-xclamp vclamp 0 nb vref clamp
+xclamp vclamp 0 nb clamp
 xref   vrect 0 vref nb refok ref
 xdiv   vrect 0 tap div
 xpor   vrect vout 0 tap vref nb refok en dec rstn por
@@ -35,6 +31,7 @@ cw_dec   dec   0 1f
 .tran 20n 205u 0 100n uic
 .control
 run
+* past the knee the clamp holds the store, so current is read at 1.2 and 1.5 V only
 meas tran knee_10ua_v find v(vrect) when i(vcl)=10u rise=1 from=5u
 meas tran knee_1ma_v find v(vrect) when i(vcl)=1m rise=1 from=5u
 meas tran i_at_1v2 find i(vcl) when v(vrect)=1.2 rise=1 from=5u

@@ -1,23 +1,4 @@
 * clamp_loop: loop gain and phase margin of the shunt clamp at its clamping point
-*
-* The clamp with the reference that biases it (NB and VREF), both on the clamp's side of the break and supplied
-* from it as in the top, at its clamping point: the store (32 pF MIM), rload, and a stand-in for the rectifier
-* (vsrc through rsrc: 2.0 V through 400 ohm, so the clamp sinks ~0.7 to 1.5 mA over the corners, and the
-* rectifier's output resistance is a few hundred ohms).
-*
-* Loop gain. The clamp senses and sinks at the same pin (VRECT), and the reference also rides on it, so outside
-* the two blocks the loop is the interconnection of two one-ports: their admittance Yc and the store side's
-* impedance Ze. The probe is the general-loop one (a zero-volt source vinj in series at the pin and a current
-* source iinj into it, two AC runs). Run 1 (voltage injection) gives Tv = -v(e)/v(c) = Yc*Ze; run 2 (current
-* injection) gives Ti = -i(e->c)/i(into clamp) = 1/(Yc*Ze). At a one-port break Tian's combination
-* (Tv*Ti - 1)/(Tv + Ti + 2) is identically zero, so the deck checks that Tv*Ti = 1 (nothing else crosses the
-* break) and takes the loop gain T = Tv, whose Nyquist plot decides the closed-loop poles.
-*
-* The operating point is checked against a settled transient first: a high-gain loop, or a reference with a
-* zero-current state, can converge to a wrong DC state, and then no figure is printed.
-*
-* Prints: pm_deg (phase margin at the unity crossing of T), fu_mhz (crossover), t_dc_db (low-frequency |T|),
-* iclamp_ma (clamp and reference current at the operating point).
 
 .param rload=100k
 .param vsrc=2.0
@@ -26,13 +7,15 @@
 .include ../ip/clamp.spice
 .include ../ip/ref.spice
 
+* rectifier stand-in, store and load
 vs src 0 {vsrc}
 rs src e {rsrc}
 xst e 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=16
 rl e 0 {rload}
+* probe at the pin
 vinj c e dc 0 ac 0
 iinj 0 c dc 0 ac 0
-xclamp c 0 nb vref clamp
+xclamp c 0 nb clamp
 xref c 0 vref nb refok ref
 cw_vref vref 0 1f
 cw_nb nb 0 1f
@@ -48,6 +31,8 @@ cw_refok refok 0 1f
  let iop = -i(vinj)
  let dv = abs(vop - tran1.vt_end)
  if (dv < 0.01) & (iop > 2e-4)
+  * The clamp senses and sinks at one pin, so the break is a one-port: T is Tv, once Tv*Ti = 1 shows that
+  * nothing else crosses it.
   alter vinj acmag=1
   ac dec 50 1k 3g
   let tv = -v(e)/v(c)

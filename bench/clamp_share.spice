@@ -1,10 +1,4 @@
-* maegate clamp_share: the clamp's draw at the top of the amplitude range, steady state (review L7)
-*
-* The steady bench at `amp` (1.8 V) into `rload`, with the top built here from its blocks so that a zero-volt
-* ammeter (vcl) can sit in the clamp's VRECT lead. The blocks, the store and the wire loads are those of
-* ip/maegate.spice, line for line (tests/test_clamp_measure.py compares them). tools/post.py clamp_share opens
-* the steady window as steady does and prints, besides steady's figures, the clamp's mean current over that
-* window and its share of the load's (clamp_pct).
+* maegate clamp_share: the clamp's draw in steady state at the top of the amplitude range
 .param amp=1.8 rload=10k
 .include ../ip/rect.spice
 .include ../ip/clamp.spice
@@ -22,10 +16,10 @@ ren en vrect 10k
 vil vout vl 0
 rl vl 0 {rload}
 
-* the top, with the clamp fed through its ammeter
+* the top as in ip/maegate.spice, with the clamp fed through its ammeter
 xrect  rfp rfn vrect 0 rect
 vcl vrect vclamp 0
-xclamp vclamp 0 nb vref clamp
+xclamp vclamp 0 nb clamp
 xref   vrect 0 vref nb refok ref
 xdiv   vrect 0 tap div
 xpor   vrect vout 0 tap vref nb refok en dec rstn por

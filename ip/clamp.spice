@@ -1,40 +1,61 @@
-* clamp: shunt overvoltage clamp of the store, knee at three times VREF plus a ratio offset
-*
-* VRECT/3 from a diode ladder is compared with VREF by an NMOS pair whose tail grows with the tap, so the knee
-* (about 1.6 V) follows VREF and a weak-inversion ratio, not a threshold, and the drive grows fast above it. The
-* pair's currents pull the shunt gate up and down through mirrors, and the gate integrates their difference.
-* Cc from VRECT to the gate is the fast proportional path of the loop.
-.subckt clamp VRECT VSS NB VREF
+* clamp: shunt overvoltage clamp of the store, knee set by its own reference
+.subckt clamp VRECT VSS NB
 
 * ripple filter for the ladder, ~2 ns
 xrf VRECT quiet VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
-* ladder: equal diodes in their own wells, so tap1 = VRECT/3 by count
-xs1 tap2 tap2 quiet quiet sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2 tap1 tap1 tap2 tap2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3 VSS VSS tap1 tap1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the same ratio for fast edges: xc3 = xc1 + 2 xch less the sense node's gates,
-* so the charge xch sends through xrh does not move tap1 off VRECT/3
-xc1 quiet tap2 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xc2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xc3 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
+* ladder: two equal diodes in their own wells, so half = VRECT/2 by count
+* l=0.5 settles it within microseconds at ss_cold and draws ~0.1 uA at ff_hot
+xs1 half half quiet quiet sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2 VSS VSS half half sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* caps hold the ratio while the diodes are slow (tens of us at ss_cold), with the charge xch sends through
+* xrh; xc2 is sized by a run so that half starts at VRECT/2 after a fast charge, not by a sum of caps
+xc1 quiet half sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xc2 half VSS sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 
-* lead: sense jumps with a fast rise of VRECT and returns to tap1 in ~40 ns
+* lead: sense jumps with a fast rise of VRECT and returns to half in ~40 ns
 * xrc keeps the RF ripple off the lead
 xrc VRECT lead VSS sky130_fd_pr__res_high_po w=0.35 l=9
 xch lead sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrh tap1 sense VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrh half sense VSS sky130_fd_pr__res_high_po w=0.35 l=200
 
-* pair: trips at 2 I(mc) = 24 I(mv), with mc twice mv, so sense = VREF + nVt ln 6 (~70 mV)
+* local reference: an NMOS Vgs, which falls with temperature and a fast process, plus I R from the NB
+* current, which rises with both, so their sum holds over the corners
+xkn mirror NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkd mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkp1 local mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkp2 local mirror VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the mirror's gate to VRECT on a fast edge
+xkc VRECT mirror sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* six equal units, ~1.4 Mohm, I R ~0.16 V
+xkr1 local join1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xkr2 join1 join2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xkr3 join2 join3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xkr4 join3 join4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xkr5 join4 join5 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xkr6 join5 diode VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* the VREF diode's unit, at about its current density
+xkg diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pair: trips at 2 I(mc) = 24 I(mv), with mc twice mv, so sense = local + nVt ln 6 (~70 mV)
 xmc1 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the only gate on VREF, 0.7 um2
-xmv refleg VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail on the tap: nA below the knee, uA on an overvoltage edge
-xmt1 tail sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2 tail sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3 tail sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4 tail sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmv refleg local tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail from the local reference, ~0.1 to 0.2 uA; on half it drew uA below the knee at ff_hot
+xmt tail local VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* edge boost: xbd passes xcb's current on a rising store, and eight copies add it to the tail
+* ripple only pumps boost below ground, so nothing flows at rest
+xcb quiet boost sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbd boost boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt1 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt2 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt3 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt4 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt5 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt6 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt7 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt8 tail boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release tail: two NB units join the tail while the gate is up, to keep the pull-down alive at a low tap
 xsw tail gate spare VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,9 +89,9 @@ xfn nobias NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xdf gate nobias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up hold
-* Cc would lift the gate while the empty store charges, so xhold clamps it until tap2 turns xdet on
+* Cc would lift the gate while the empty store charges, so xhold clamps it until half turns xdet on
 xchl VRECT hold sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xdet hold tap2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet hold half VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold gate hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shunt, > 10 mA at gate = 1 V (ss_cold); six 10 um fingers, no matching at stake
@@ -81,10 +102,18 @@ xcc VRECT gate sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * wire loads
 cw_vrect VRECT VSS 5f
 cw_quiet quiet VSS 1f
-cw_tap2 tap2 VSS 1f
-cw_tap1 tap1 VSS 1f
+cw_half half VSS 1f
 cw_lead lead VSS 1f
 cw_sense sense VSS 1f
+cw_mirror mirror VSS 1f
+cw_local local VSS 1f
+cw_diode diode VSS 1f
+cw_join1 join1 VSS 1f
+cw_join2 join2 VSS 1f
+cw_join3 join3 VSS 1f
+cw_join4 join4 VSS 1f
+cw_join5 join5 VSS 1f
+cw_boost boost VSS 1f
 cw_tail tail VSS 1f
 cw_spare spare VSS 1f
 cw_pullup pullup VSS 1f

@@ -19,7 +19,7 @@
 
 .subckt maegate RFP RFN VRECT VOUT RSTN EN VSS
 xrect  RFP RFN VRECT VSS rect
-xclamp VRECT VSS NB VREF clamp
+xclamp VRECT VSS NB clamp
 xref   VRECT VSS VREF NB REFOK ref
 xdiv   VRECT VSS TAP div
 xpor   VRECT VOUT VSS TAP VREF NB REFOK EN DEC RSTN por
