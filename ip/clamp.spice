@@ -41,8 +41,9 @@ xkg diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xmc1 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmv refleg local tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail from the local reference, ~0.1 to 0.2 uA; on half it drew uA below the knee at ff_hot
-xmt tail local VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail from the local reference, ~25 nA at tt; on half it drew uA below the knee at ff_hot
+xmt1 tail local stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt2 stack local VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * edge boost: xbd passes xcb's current on a rising store, and eight copies add it to the tail
 * ripple only pumps boost below ground, so nothing flows at rest
@@ -64,12 +65,10 @@ xpd pullup pullup VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xpo1 gate pullup VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpo2 gate pullup VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pull-down of the gate, 4 x 6 = 24 I(mv)
+* pull-down of the gate, 2 x 12 = 24 I(mv); the low first ratio keeps the idle draw at 3 I(tail)
 xpv refleg refleg VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc1 pulldown refleg VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc2 pulldown refleg VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc3 pulldown refleg VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc4 pulldown refleg VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd pulldown pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng1 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng2 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,6 +76,12 @@ xng3 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xng4 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng5 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng6 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng7 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng8 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng9 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng10 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng11 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng12 gate pulldown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate held low while NB is off
 * nobias rises with VRECT through xcf and leaks up through xfl, and one NB unit clears it
@@ -112,6 +117,7 @@ cw_join4 join4 VSS 1f
 cw_join5 join5 VSS 1f
 cw_boost boost VSS 1f
 cw_tail tail VSS 1f
+cw_stack stack VSS 1f
 cw_surge surge VSS 1f
 cw_pullup pullup VSS 1f
 cw_refleg refleg VSS 1f
