@@ -8,13 +8,13 @@ Made by `signoff sim bench/sweeps.toml clamp_iv --corner tt,ss_cold,ff_hot -j 2`
 
 | Corner | Conditions | knee_10ua_v | knee_1ma_v | i_at_1v2 | i_at_1v5 | knee_1p5ma_v | i_1v2_ua | i_1v5_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | - | 1.5672 | 1.5715 | 4.2681e-08 | 3.2108e-07 | 1.5701 | 0.042681 | 0.32108 |
-| ss_cold | - | 1.5599 | 1.5653 | 1.2174e-08 | 8.8494e-08 | 1.5631 | 0.012174 | 0.088494 |
-| ff_hot | - | 1.6194 | 1.6294 | 2.8409e-07 | 1.5165e-06 | 1.6307 | 0.28409 | 1.5165 |
+| tt | - | 1.572 | 1.5804 | 2.5756e-07 | 3.1044e-07 | 1.5786 | 0.25756 | 0.31044 |
+| ss_cold | - | 1.5985 | 1.6072 | 2.0884e-07 | 2.4499e-07 | 1.6055 | 0.20884 | 0.24499 |
+| ff_hot | - | 1.5706 | 1.5797 | 3.5364e-07 | 4.932e-07 | 1.5779 | 0.35364 | 0.4932 |
 
 ## Rows
 
-- clamp_off_1v2, met on the schematic: 0.2840905 uA (at most 1) at ff_hot; 3 values from 0.012174 to 0.28409
-- clamp_knee_low, met on the schematic: 1.559949 V (at least 1.52) at ss_cold; 3 values from 1.5599 to 1.6194
-- clamp_knee_high, met on the schematic: 1.629413 V (at most 1.8) at ff_hot; 3 values from 1.5653 to 1.6294
-- clamp_sink, met on the schematic: 1.630746 V (at most 1.85) at ff_hot; 3 values from 1.5631 to 1.6307
+- clamp_off_1v2, met on the schematic: 0.3536363 uA (at most 1) at ff_hot; 3 values from 0.20884 to 0.35364
+- clamp_knee_low, met on the schematic: 1.570627 V (at least 1.52) at ff_hot; 3 values from 1.5706 to 1.5985
+- clamp_knee_high, met on the schematic: 1.607237 V (at most 1.8) at ss_cold; 3 values from 1.5797 to 1.6072
+- clamp_sink, met on the schematic: 1.605506 V (at most 1.85) at ss_cold; 3 values from 1.5779 to 1.6055
