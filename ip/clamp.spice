@@ -5,11 +5,11 @@
 xrf VRECT quiet VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
 * ladder: two equal diodes in their own wells, so half = VRECT/2 by count
-* l=0.5 settles it within microseconds at ss_cold and draws ~0.1 uA at ff_hot
+* l=0.5 carries ~3 nA at ss_cold, against ~0.1 uA at ff_hot (1.5 V)
 xs1 half half quiet quiet sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2 VSS VSS half half sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* caps hold the ratio while the diodes are slow (tens of us at ss_cold), with the charge xch sends through
-* xrh; xc2 is sized by a run so that half starts at VRECT/2 after a fast charge, not by a sum of caps
+* caps hold the ratio on edges and while the diodes settle (microseconds at ss_cold), with the charge xch
+* sends through xrh; xc2 is sized by a run so that half starts at VRECT/2 after a fast charge
 xc1 quiet half sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xc2 half VSS sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 
@@ -37,11 +37,11 @@ xkr6 join5 diode VSS sky130_fd_pr__res_high_po w=0.35 l=250
 * the VREF diode's unit, at about its current density
 xkg diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pair: trips at 2 I(mc) = 24 I(mv), with mc twice mv, so sense = local + nVt ln 6 (~70 mV)
+* pair: trips at 2 I(mc) = 24 I(mv), with mc twice mv, so sense = local + nVt ln 6 (~85 mV)
 xmc1 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 pullup sense tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmv refleg local tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail from the local reference, ~25 nA at tt; on half it drew uA below the knee at ff_hot
+* tail from the local reference, ~30 nA at tt; on half it drew uA below the knee at ff_hot
 xmt1 tail local stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt2 stack local VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
