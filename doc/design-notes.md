@@ -177,6 +177,24 @@ Development runs: the clamp alone, NB from a 50 nA stand-in into one w=1 l=4 uni
   clamp of C-5 unchanged, `signoff sim bench/sweeps.toml clamp_iv --corner tt,ss_cold,ff_hot` gave the knee at
   10 uA as 1.830 / 1.914 / 1.747 V, which misses the knee's own rows at ss_cold and would miss ovp there.
 - Cause: a knee referenced to VREF carries VREF's whole corner spread, times three.
+- Fix: see C-8.
+
+### C-8. The clamp's own knee reference
+- Change: the clamp drops its VREF pin and compares VRECT/2 with a local Vgs + I R, an NMOS diode and a
+  res_high_po fed by NB-mirrored current. The beta multiplier's I R goes as 1/(mu R), low at ss_cold and high
+  at ff_hot, against the Vgs, which moves the other way. The pair's tail is biased from the local reference,
+  since on the half tap it drew microamps below the knee at ff_hot, and an edge boost (a diode on a MIM from the
+  store, with eight copies in the tail) gives the gate its drive on an overvoltage edge.
+- Seen on the way: from a precharged store (clamp_share at ss_cold) the boost's pulse as the ladder charged,
+  and the old release tail with NB lifted by the reference's kick, held the shunt gate up before the local
+  reference existed: 1.1 to 1.4 mA for 2.5 us, and the run never settled. Fix: the boost reaches the tail only
+  through a switch gated by the local reference (w=16; at w=4 it limited the boost and ovp rose from 1.808 to
+  1.892 V at ss_cold), and the release tail went.
+- Seen: `signoff sim signoff/maegate.toml iq --corner tt` 2.077 uA against 2 uA, the clamp drawing 0.41 uA,
+  five tails' worth below the knee. Fix: the tail as two l=16 devices in series and the pull-down mirror 2 x 12
+  in place of 4 x 6 (the trip ratio 24 kept): iq 1.906 uA.
+- Result (schematic, each at tt / ss_cold / ff_hot): `make clamp-iv`: knee at 10 uA 1.572 / 1.599 / 1.571 V, at
+  1.5 mA 1.579 / 1.606 / 1.578 V, 0.26 / 0.21 / 0.35 uA at 1.2 V.
 
 ## lsw
 
