@@ -8,9 +8,9 @@ Made by `signoff sim bench/sweeps.toml chatter_sweep --corner tt,ss_cold,ff_hot 
 
 | Corner | Conditions | rises | falls | first_rise_amp_v | last_fall_amp_v |
 |---|---|---|---|---|---|
-| tt | - | 1 | 1 | 1.2 | 1 |
-| ss_cold | - | 1 | 1 | 1.2 | 1.05 |
-| ff_hot | - | 1 | 1 | 1.2 | 1.05 |
+| tt | - | 1 | 1 | 1.2 | 1.1 |
+| ss_cold | - | 1 | 1 | 1.25 | 1.15 |
+| ff_hot | - | 1 | 1 | 1.15 | 1 |
 
 ## Rows
 
