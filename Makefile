@@ -45,15 +45,16 @@ corners: $(VPY)
 	  > doc/records/corners.md && exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI: slow and cold, passives
-# against transistors (ss with res/cap low, ff with res/cap high), and fast and hot at 0.9 V. The crossing corners
-# live in bench/sweeps.toml, so CI never runs them. Schematic throughout.
+# against transistors (ss with res/cap low, ff with res/cap high), and fast and hot at 0.9 V, where the reset may
+# stay asserted, so only the rectifier runs there, for 12 us (its gate network settles slowly at low amplitude).
+# The crossing corners live in bench/sweeps.toml, so CI never runs them. Schematic throughout.
 CROSS_BENCHES := rect_alone clamp_iv rst startup burst
 crossings: $(VPY)
 	mkdir -p build doc/records
 	status=0; \
 	signoff sim $(SWEEPS) $(CROSS_BENCHES) --corner ss_cold,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings \
 	  | tee build/crossings.log || status=1; \
-	signoff sim $(SWEEPS) rect_alone burst --corner ff_hot --at amp=0.9 --samples 0 -j $(JOBS) --out build/crossings-low \
+	signoff sim $(SWEEPS) rect_alone --corner ff_hot --at amp=0.9 --at pre=0.64 --at cycles=5200 --samples 0 -j $(JOBS) --out build/crossings-low \
 	  | tee build/crossings-low.log || status=1; \
 	$(VPY) tools/record.py "Crossings" "make crossings" build/crossings.log build/crossings-low.log \
 	  > doc/records/crossings.md && exit $$status

@@ -1,9 +1,5 @@
-* maegate chatter: reset through a slow amplitude sweep near the release, 10 kohm (review R4)
-*
-* A burst at 1.0 V from an empty store, then the amplitude moves by 50 mV every 2 us up to 1.3 V and back down
-* to 1.0 V (each change over one RF cycle), ending at 26 us. Each level is held long enough for the store and
-* the reset decision to settle under the load. tools/post.py chatter counts RSTN's rises and falls over the run
-* and prints the amplitude at the first rise and at the last fall.
+* maegate chatter: reset through a slow amplitude sweep near the release, 10 kohm
+
 .param rload=10k
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -14,6 +10,7 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* 1.0 V burst from empty, then 50 mV steps every 2 us up to 1.3 V and back to 1.0 V
 vamp amp 0 pwl(0 0 2.3n 1.0 2u 1 2.0023u 1.05 4u 1.05 4.0023u 1.1 6u 1.1 6.0023u 1.15 8u 1.15 8.0023u 1.2 10u
 + 1.2 10.0023u 1.25 12u 1.25 12.0023u 1.3 14u 1.3 14.0023u 1.25 16u 1.25 16.0023u 1.2 18u 1.2 18.0023u 1.15
 + 20u 1.15 20.0023u 1.1 22u 1.1 22.0023u 1.05 24u 1.05 24.0023u 1)

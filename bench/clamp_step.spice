@@ -1,10 +1,5 @@
-* maegate clamp_step: the clamp's loop on an amplitude step inside its clamping range (review L8)
-*
-* The store charges from empty through a 1.5 V burst into `rload`, as in the ovp bench, so the circuit is
-* released before the steps. At 3.0 us the amplitude steps to `amp_mid` (2.0 V, clamped), and at 4.0 us to
-* `amp` (2.5 V), held to the end at 5.5 us. tools/post.py clamp_step takes the last step and prints, from the
-* cycle means of VRECT after it, the first overshoot above the final level (the mean of the last 100 cycles)
-* and ring_mv, how far VRECT then falls below that level. The run is void unless RSTN is high at the step.
+* maegate clamp_step: the clamp's loop on an amplitude step inside its clamping range
+
 .param amp=2.5 amp_mid=2.0 rload=100k
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
@@ -15,6 +10,7 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
+* released through a 1.5 V burst from empty, amp_mid (2.0 V) at 3.0 us, amp (2.5 V) at 4.0 us
 vamp amp 0 pwl(0 0 2.3n 1.5 3u 1.5 3.0023u {amp_mid} 4u {amp_mid} 4.0023u {amp})
 xcoil cp cn 0 amp coil
 vip cp rfp 0
