@@ -54,7 +54,7 @@ crossings: $(VPY)
 	status=0; \
 	signoff sim $(SWEEPS) $(CROSS_BENCHES) --corner ss_cold,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings \
 	  | tee build/crossings.log || status=1; \
-	signoff sim $(SWEEPS) rect_alone --corner ff_hot --at amp=0.9 --at pre=0.64 --at cycles=5200 --samples 0 -j $(JOBS) --out build/crossings-low \
+	signoff sim $(SWEEPS) rect_low --corner ff_hot --at amp=0.9 --at pre=0.64 --at cycles=5200 --samples 0 -j $(JOBS) --out build/crossings-low \
 	  | tee build/crossings-low.log || status=1; \
 	$(VPY) tools/record.py "Crossings" "make crossings" build/crossings.log build/crossings-low.log \
 	  > doc/records/crossings.md && exit $$status
