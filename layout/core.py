@@ -124,13 +124,15 @@ class Mirror(Drawing):
 
 # ---- devices -------------------------------------------------------------------------------------------
 
-def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None):
+def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None, dummies=(None, None)):
     """A row of gate fingers on one diffusion, from its lower left corner (x, y).
 
     gates holds a device label for each finger, left to right; columns the net of each source/drain column
     (one more than gates). bars gives the side of each label's poly gate bar, "top" or "bottom", or one side
-    for all. gap, if given, sets the space from diffusion to the bars. Returns {"diff": box,
-    "columns": [(net, met1 box)], "bars": {label: met1 box}}.
+    for all. gap, if given, sets the space from diffusion to the bars. dummies names the net of a dummy finger
+    at the left and right ends, or None: the dummy's gate and outer column are joined on li, and the column
+    beside it must be on the same net, so LVS drops it as shorted. Returns {"diff": box,
+    "columns": [(net, met1 box)], "bars": {label: met1 box}}, the columns including the dummies' own.
     """
     if len(columns) != len(gates) + 1:
         raise ValueError("a row needs one more source/drain column than gates")
@@ -139,6 +141,12 @@ def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None):
         if len({label for label in gates if sides[label] == side}) > 1:
             raise ValueError(f"two gate bars on the {side} side")
     both = len(set(sides[label] for label in gates)) > 1
+
+    left, right = dummies
+    if left is not None and columns[0] != left or right is not None and columns[-1] != right:
+        raise ValueError("a dummy needs the column beside it on its own net")
+    gates = [None] * (left is not None) + list(gates) + [None] * (right is not None)
+    columns = [left] * (left is not None) + list(columns) + [right] * (right is not None)
 
     starts = [x + END + i * (l + INNER) for i in range(len(gates))]
     right = starts[-1] + l + END
@@ -157,7 +165,7 @@ def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None):
     # gate bars: 0.11 clears the licons of the bar from diff; 0.34 also clears the far side's end caps
     if gap is None:
         gap = 0.34 if both else 0.11
-    for label in dict.fromkeys(gates):
+    for label in dict.fromkeys(label for label in gates if label is not None):
         fingers = [gx for gx, name in zip(starts, gates) if name == label]
         b0 = y + w + gap if sides[label] == "top" else y - gap - BAR
         bx0, bx1 = fingers[0], fingers[-1] + l
@@ -172,11 +180,35 @@ def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None):
 
     # fingers: end cap on the far side, run into the bar on the near side
     for gx, label in zip(starts, gates):
-        if sides[label] == "top":
+        if label is not None:
+            side = sides[label]
+        else:
+            # a dummy's pad faces away from its neighbour's bar
+            first = gx == starts[0]
+            side = "bottom" if sides[gates[1] if first else gates[-2]] == "top" else "top"
+        if side == "top":
             d.box(POLY, gx, y - CAP, gx + l, y + w + gap)
         else:
             d.box(POLY, gx, y - gap, gx + l, y + w + CAP)
+        if label is None:
+            dummy(d, gx, l, y, w, gap, side, centres[0] if first else centres[-1])
     return row
+
+
+def dummy(d, gx, l, y, w, gap, side, outer):
+    """The gate pad of a dummy finger at gx, joined on li to its outer column, centred at x = outer."""
+    b0 = y + w + gap if side == "top" else y - gap - BAR
+    centre = gx + l / 2
+    width = max(l, BAR)
+    d.box(POLY, centre - width / 2, b0, centre + width / 2, b0 + BAR)
+    d.box(LICON, centre - 0.085, b0 + 0.08, centre + 0.085, b0 + BAR - 0.08)
+    d.box(NPC, centre - width / 2 - 0.02, b0 - 0.02, centre + width / 2 + 0.02, b0 + BAR + 0.02)
+    reach = 0.165 if outer < centre else -0.165
+    d.box(LI, outer - 0.085 * (1 if outer < centre else -1), b0 + 0.08, centre + reach, b0 + BAR - 0.08)
+    if side == "top":
+        d.box(LI, outer - 0.085, y + w, outer + 0.085, b0 + BAR - 0.08)
+    else:
+        d.box(LI, outer - 0.085, b0 + 0.08, outer + 0.085, y)
 
 
 def tap(d, kind, x0, y0, x1, y1, inset=0.0):
