@@ -78,19 +78,4 @@ xsh VRECT gate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * Cc = 300 fF, proportional path of the loop
 xcc VRECT gate sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* wire loads
-cw_vrect VRECT VSS 5f
-cw_quiet quiet VSS 1f
-cw_tap2 tap2 VSS 1f
-cw_tap1 tap1 VSS 1f
-cw_lead lead VSS 1f
-cw_sense sense VSS 1f
-cw_tail tail VSS 1f
-cw_spare spare VSS 1f
-cw_pullup pullup VSS 1f
-cw_refleg refleg VSS 1f
-cw_pulldown pulldown VSS 1f
-cw_gate gate VSS 1f
-cw_nobias nobias VSS 1f
-cw_hold hold VSS 1f
 .ends clamp
