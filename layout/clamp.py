@@ -3,9 +3,9 @@
 from core import LI, MET1, MET2, MET3, MET4, NWELL, WELL, Drawing, mim, mos, resistor, tap
 
 # one met3 spine a net; VRECT first, so that its bus from the shunt meets it without crossing another
-NETS = ["VRECT", "VSS", "gate", "tail", "pullup", "refleg", "pulldown", "sense", "spare", "nobias", "hold",
-        "NB", "VREF", "tap1", "tap2", "quiet", "lead"]
-CHANNEL = 23.5
+NETS = ["VRECT", "VSS", "gate", "tail", "sense", "spare", "nobias", "hold", "NB", "local", "diode", "boost", "half",
+        "quiet", "lead"]
+CHANNEL = 19.4
 PITCH = 0.8
 SPINE = 0.4
 SPACE = {MET1: 0.14, MET2: 0.14, MET4: 0.3}
@@ -15,8 +15,12 @@ STACK = 0.65                           # li to met4 on a resistor's end, tall en
 TIE = 0.34                             # tie strip height
 RAIL = (-1.5, -1.0)                    # substrate tie up the left side
 BUS = (14.2, 16.2)                     # VRECT on met3, 1.34 clear of Cc's plate (Magic's capm rule)
-MIM_X = 38.6
+MIM_X = 33.4
 MIM_GAP = 2.0                          # capm to capm: 1.34 to the other plate's met3, which overhangs 0.2
+LEVELS = (MET1, MET2, MET4)             # the wiring levels the channel checks
+RESISTOR_PITCH = 0.6                   # segments 0.25 apart
+REFERENCE_X = 48.6                     # the reference's 1.5 mm resistor, right of the MIMs
+PULLUP, PULLDOWN = 7.0, 11.8           # met3 straps of the loop's mirror nets, kept out of the channel
 
 
 class Channel:
@@ -27,6 +31,7 @@ class Channel:
         self.x = {net: x0 + i * PITCH for i, net in enumerate(nets)}
         self.span = {}
         self.wires = {MET1: [], MET2: [], MET4: []}
+        self.vias = {}
 
     def clear(self, layer, net, box):
         x0, y0, x1, y1 = box
@@ -60,35 +65,42 @@ class Channel:
         if layer == MET1:
             self.note(MET2, net, (sx, box[1], sx + SPINE, box[3]))
         self.d.box(layer, min(x, sx), y0, max(x, sx + SPINE), y1)
-        if layer == MET4:
-            self.d.via(MET3, MET4, sx, y0, sx + SPINE, y1)
-        else:
-            self.d.via(layer, MET3, sx, y0, sx + SPINE, y1)
+        # a wire that lands on another's via at the spine shares it
+        landed = self.vias.setdefault((net, layer), [])
+        near = [(low, high) for low, high in landed if y0 < high + LAND and low < y1 + LAND]
+        for low, high in near:
+            self.d.box(layer, sx, min(y0, low), sx + SPINE, max(y1, high))
+        if not near:
+            landed.append((y0, y1))
+            if layer == MET4:
+                self.d.via(MET3, MET4, sx, y0, sx + SPINE, y1)
+            else:
+                self.d.via(layer, MET3, sx, y0, sx + SPINE, y1)
         self.extend(net, y0, y1)
 
     def free(self, net, low, high, x, layer=MET2, height=0.4, stack=None):
         """The lowest y0 from `low` at which a wire of `height` from x to the spine stays clear, below `high`;
-        with `stack` (x0, x1), also room there for a via stack from li."""
+        with `stack` (x0, x1), also room there for a via stack from li up to the wire."""
         y = low
         while y + max(height, STACK if stack else 0) <= high + 1e-6:
             fits = self.clear(layer, net, self.grown(net, y, y + height, x))
             if stack is not None:
-                for level in (MET1, MET2):
-                    fits = fits and self.clear(level, None, (stack[0], y, stack[1], y + STACK))
-                fits = fits and self.clear(MET4, net, (stack[0], y, stack[1], y + STACK))
+                box = (stack[0], y, stack[1], y + STACK)
+                for level in LEVELS[:LEVELS.index(layer) + 1]:
+                    fits = fits and self.clear(level, net if level == layer else None, box)
             if fits:
                 return y
             y += 0.05
         raise ValueError(f"no room for {net} between {low} and {high}")
 
-    def head(self, net, end, low=None):
-        """A resistor's end: a via stack from its li up to met4, at a free height, and met4 to the spine."""
+    def head(self, net, end, layer=MET4):
+        """A resistor's end: a via stack from its li up to `layer` at a free height, and a wire to the spine."""
         x0, y0, x1, y1 = end
-        y = self.free(net, low or y0, y1, x0, layer=MET4, stack=(x0 - 0.05, x1 + 0.05))
-        self.d.via(LI, MET4, x0, y, x1, y + STACK)
-        for level in (MET1, MET2, MET4):
+        y = self.free(net, y0, y1, x0, layer=layer, stack=(x0 - 0.05, x1 + 0.05))
+        self.d.via(LI, layer, x0, y, x1, y + STACK)
+        for level in LEVELS[:LEVELS.index(layer) + 1]:
             self.note(level, net, (x0 - 0.05, y, x1 + 0.05, y + STACK))
-        self.reach(net, y, y + 0.4, x0, layer=MET4)
+        self.reach(net, y, y + 0.4, x0, layer=layer)
 
     def draw(self):
         for net, (low, high) in self.span.items():
@@ -129,22 +141,31 @@ def join(d, row, net, bar):
             d.box(MET1, min(x0, bar[0]), bar[1], max(x1, bar[2]), bar[3])
 
 
-def track(d, ch, row, net, y0, y1):
-    """A met2 track at y0..y1 over the row, on every column of `net`, to the net's spine."""
+def track(d, ch, row, net, y0, y1, strap=None):
+    """A met2 track at y0..y1 over the row, on every column of `net`, to the net's spine or to a strap at x."""
     columns = [box for name, box in row["columns"] if name == net]
     for x0, _, x1, _ in columns:
         d.via(MET1, MET2, x0, y0, x1, y1)
-    ch.reach(net, y0, y1, columns[0][0] - 0.045)
+    wire(d, ch, net, y0, y1, columns[0][0] - 0.045, strap)
 
 
-def gate(d, ch, row, label, net):
-    """The label's gate bar run out past the row's right end on met1, then to the net's spine on met2."""
+def gate(d, ch, row, label, net, strap=None):
+    """The label's gate bar run out past the row's right end on met1, then on met2 to its spine or strap."""
     x0, y0, x1, y1 = row["bars"][label]
     end = row["diff"][2] + 0.7
     d.box(MET1, x0, y0, end, y1)
     low, high = (y0, y0 + 0.4) if y0 > row["diff"][3] else (y1 - 0.4, y1)
     d.via(MET1, MET2, end - 0.4, low, end, high)
-    ch.reach(net, low, high, end - 0.4)
+    wire(d, ch, net, low, high, end - 0.4, strap)
+
+
+def wire(d, ch, net, y0, y1, x, strap):
+    if strap is None:
+        ch.reach(net, y0, y1, x)
+        return
+    ch.note(MET2, net, (x, y0, strap + SPINE, y1))
+    d.box(MET2, x, y0, strap + SPINE, y1)
+    d.via(MET2, MET3, strap, y0, strap + SPINE, y1)
 
 
 def nrow(d, ch, y, w, l, gates, columns, bars="top", dummies=(None, None), tie=0.75, reach=None):
@@ -155,10 +176,10 @@ def nrow(d, ch, y, w, l, gates, columns, bars="top", dummies=(None, None), tie=0
     return row
 
 
-def prow(d, ch, y, w, l, gates, columns, dummies=(None, None)):
+def prow(d, ch, y, w, l, gates, columns, dummies=(None, None), start=-0.5):
     """A PMOS row at y in the VRECT well, bar on top, VRECT columns down to a well tie strip."""
     row = mos(d, "p", 0.0, y, w, l, gates, columns, bars="top", gap=0.17, dummies=dummies)
-    strip = tap(d, "n", -0.5, y - 0.8 - TIE, row["diff"][2] + 0.3, y - 0.8)
+    strip = tap(d, "n", start, y - 0.8 - TIE, row["diff"][2] + 0.3, y - 0.8)
     ch.reach("VRECT", strip[1], strip[3], strip[2], layer=MET1)
     rail(d, row, "VRECT", strip[3])
     return row
@@ -198,128 +219,171 @@ def draw(layout):
     ch.reach("gate", low, low + 0.4, strip[0])
     d.box(MET4, 6.0, top[3] - 0.5, 7.0, BUS[1])
     d.via(MET3, MET4, 6.0, BUS[0], 7.0, BUS[1])
-    y = BUS[1] + 1.5
+    floor = BUS[1] + 1.5
 
-    floor = y
+    # tail from the local reference
+    tail = nrow(d, ch, floor + 0.75 + TIE, 0.42, 16.0, ["T"], ["tail", "VSS"])
+    y0 = tail["diff"][1]
+    track(d, ch, tail, "tail", y0 + 0.025, y0 + 0.395)
+    gate(d, ch, tail, "T", "local")
 
-    # pair: VREF's device beside the two sense devices, one tail column between them
-    pair = nrow(d, ch, y + 1.0 + TIE, 4.0, 0.18, ["V", "C", "C"], ["refleg", "tail", "pullup", "tail"],
-                bars={"V": "bottom", "C": "top"}, dummies=("refleg", "tail"), tie=1.0)
-    py = pair["diff"][1]
-    track(d, ch, pair, "refleg", py + 0.4, py + 0.77)
-    track(d, ch, pair, "tail", py + 1.8, py + 2.17)
-    track(d, ch, pair, "pullup", py + 3.2, py + 3.57)
-    gate(d, ch, pair, "V", "VREF")
-    gate(d, ch, pair, "C", "sense")
-    y = pair["diff"][3] + 2.0
+    # edge boost: eight tail copies and their diode at the right
+    boost = nrow(d, ch, above(tail) + 0.75 + TIE, 1.0, 0.5, ["B"] * 9, ["VSS", "tail"] * 4 + ["VSS", "boost"],
+                 dummies=("VSS", "boost"))
+    y0 = boost["diff"][1]
+    track(d, ch, boost, "tail", y0 + 0.3, y0 + 0.67)
+    join(d, boost, "boost", boost["bars"]["B"])
+    gate(d, ch, boost, "B", "boost")
 
-    # tail on the tap
-    tail = nrow(d, ch, y + 0.75 + TIE, 1.0, 1.0, ["T"] * 4, ["VSS", "tail", "VSS", "tail", "VSS"],
-                dummies=("VSS", "VSS"))
-    ty = tail["diff"][1]
-    track(d, ch, tail, "tail", ty + 0.3, ty + 0.67)
-    gate(d, ch, tail, "T", "sense")
-    y = ty + 2.3
-
-    # pull-down mirror of the gate, diode at the right
-    mirror = nrow(d, ch, y + 0.75 + TIE, 1.0, 1.0, ["M"] * 7, ["VSS", "gate"] * 3 + ["VSS", "pulldown"],
-                  dummies=("VSS", "pulldown"))
-    my = mirror["diff"][1]
-    track(d, ch, mirror, "gate", my + 0.3, my + 0.67)
-    join(d, mirror, "pulldown", mirror["bars"]["M"])
-    gate(d, ch, mirror, "M", "pulldown")
-    y = my + 2.3
-
-    # NB units: the release tail's two and the flag's one
-    units = nrow(d, ch, y + 0.75 + TIE, 1.0, 4.0, ["N"] * 3, ["VSS", "spare", "VSS", "nobias"],
+    # NB units: the release tail's two and the flag's
+    units = nrow(d, ch, above(boost) + 0.75 + TIE, 1.0, 4.0, ["N"] * 3, ["VSS", "spare", "VSS", "nobias"],
                  dummies=("VSS", "nobias"))
-    uy = units["diff"][1]
-    track(d, ch, units, "spare", uy + 0.03, uy + 0.4)
-    track(d, ch, units, "nobias", uy + 0.58, uy + 0.95)
+    y0 = units["diff"][1]
+    track(d, ch, units, "spare", y0 + 0.03, y0 + 0.4)
+    track(d, ch, units, "nobias", y0 + 0.58, y0 + 0.95)
     gate(d, ch, units, "N", "NB")
-    y = uy + 2.3
+
+    # the reference's diode
+    diode = nrow(d, ch, above(units) + 0.75 + TIE, 2.0, 2.0, ["G"], ["diode", "VSS"])
+    join(d, diode, "diode", diode["bars"]["G"])
+    gate(d, ch, diode, "G", "diode")
 
     # release switch
-    switch = nrow(d, ch, y + 0.75 + TIE, 1.0, 0.15, ["W"], ["tail", "spare"])
-    sy = switch["diff"][1]
-    track(d, ch, switch, "tail", sy + 0.03, sy + 0.4)
-    track(d, ch, switch, "spare", sy + 0.58, sy + 0.95)
+    switch = nrow(d, ch, above(diode) + 0.75 + TIE, 1.0, 0.15, ["W"], ["tail", "spare"])
+    y0 = switch["diff"][1]
+    track(d, ch, switch, "tail", y0 + 0.03, y0 + 0.4)
+    track(d, ch, switch, "spare", y0 + 0.58, y0 + 0.95)
     gate(d, ch, switch, "W", "gate")
-    y = sy + 2.3
 
     # start-up hold and the flag's pull-down, both on the gate
-    hold = nrow(d, ch, y + 0.75 + TIE, 2.0, 0.15, ["H"], ["gate", "VSS"], reach=4.9)
-    hy = hold["diff"][1]
-    flag = mos(d, "n", 3.0, hy, 0.42, 1.0, ["F"], ["gate", "VSS"])
-    rail(d, flag, "VSS", hy - 0.75)
+    hold = nrow(d, ch, above(switch) + 0.75 + TIE, 2.0, 0.15, ["H"], ["gate", "VSS"], reach=4.9)
+    y0 = hold["diff"][1]
+    flag = mos(d, "n", 3.0, y0, 0.42, 1.0, ["F"], ["gate", "VSS"])
+    rail(d, flag, "VSS", y0 - 0.75)
     for row in (hold, flag):
         x0, _, x1, _ = row["columns"][0][1]
-        d.via(MET1, MET2, x0, hy + 0.03, x1, hy + 0.4)
-    ch.reach("gate", hy + 0.03, hy + 0.4, hold["columns"][0][1][0] - 0.045)
+        d.via(MET1, MET2, x0, y0 + 0.03, x1, y0 + 0.4)
+    ch.reach("gate", y0 + 0.03, y0 + 0.4, hold["columns"][0][1][0] - 0.045)
     gate(d, ch, flag, "F", "nobias")
     gate(d, ch, hold, "H", "hold")
-    y = hold["diff"][3] + 1.3
 
-    # start-up detector on tap2
-    detector = nrow(d, ch, y + 0.75 + TIE, 1.0, 1.0, ["D"], ["hold", "VSS"])
-    dy = detector["diff"][1]
-    track(d, ch, detector, "hold", dy + 0.3, dy + 0.67)
-    gate(d, ch, detector, "D", "tap2")
-    tap(d, "p", RAIL[0], bus[3], RAIL[1], dy - 0.75, inset=0.25)
+    # start-up detector on the half tap
+    detector = nrow(d, ch, above(hold) + 0.75 + TIE, 1.0, 1.0, ["D"], ["hold", "VSS"])
+    y0 = detector["diff"][1]
+    track(d, ch, detector, "hold", y0 + 0.3, y0 + 0.67)
+    gate(d, ch, detector, "D", "half")
+
+    # The loop's mirrors sit next to the pair and the PMOS rows, with no dummy on their diode nodes and no
+    # detour through the channel: 10 fF more on refleg sets the clamp relaxing at tens of uA.
+    mirror = nrow(d, ch, above(detector) + 0.75 + TIE, 1.0, 1.0, ["M"] * 7,
+                  ["VSS", "gate"] * 3 + ["VSS", "pulldown"], dummies=("VSS", None))
+    y0 = mirror["diff"][1]
+    track(d, ch, mirror, "gate", y0 + 0.3, y0 + 0.67)
+    join(d, mirror, "pulldown", mirror["bars"]["M"])
+    gate(d, ch, mirror, "M", "pulldown", strap=PULLDOWN)
+    pulldown = mirror["bars"]["M"][1]
+
+    # pair: the local reference's device beside the two sense devices, one tail column between them
+    pair = nrow(d, ch, above(mirror) + 1.0 + TIE, 4.0, 0.18, ["V", "C", "C"], ["refleg", "tail", "pullup", "tail"],
+                bars={"V": "bottom", "C": "top"}, dummies=(None, "tail"), tie=1.0)
+    y0 = pair["diff"][1]
+    track(d, ch, pair, "tail", y0 + 1.8, y0 + 2.17)
+    track(d, ch, pair, "pullup", y0 + 3.2, y0 + 3.57, strap=PULLUP)
+    gate(d, ch, pair, "V", "local")
+    gate(d, ch, pair, "C", "sense")
+    pullup = y0 + 3.2
+    tap(d, "p", RAIL[0], bus[3], RAIL[1], y0 - 1.0, inset=0.25)
 
     # the ladder's bottom MIM over the NMOS rows, its VSS plate down
-    cap(d, ch, 0.5, floor + 0.2, 18.1, "tap1", "VSS")
-    y = dy + 2.3
+    cap(d, ch, 0.5, floor + 0.2, 15.3, "half", "VSS")
 
-    # PMOS mirrors in one VRECT well
-    well = y + 0.5
+    # PMOS mirrors in one VRECT well, refleg straight up from the pair's left column
+    well = above(pair) + 0.5
     down = prow(d, ch, well + 1.0 + TIE + 0.8, 1.0, 0.5, ["R"] * 5,
-                ["refleg", "VRECT", "pulldown", "VRECT", "pulldown", "VRECT"], dummies=("refleg", "VRECT"))
-    ry = down["diff"][1]
-    track(d, ch, down, "pulldown", ry + 0.3, ry + 0.67)
+                ["refleg", "VRECT", "pulldown", "VRECT", "pulldown", "VRECT"], dummies=(None, "VRECT"), start=0.6)
+    y0 = down["diff"][1]
+    track(d, ch, down, "pulldown", y0 + 0.3, y0 + 0.67, strap=PULLDOWN)
+    d.box(MET3, PULLDOWN, pulldown, PULLDOWN + SPINE, y0 + 0.67)
     join(d, down, "refleg", down["bars"]["R"])
-    gate(d, ch, down, "R", "refleg")
+    x0, _, x1, _ = pair["columns"][0][1]
+    d.box(MET1, x0, pair["diff"][3], x1, y0)
 
-    up = prow(d, ch, ry + 2.3 + TIE + 0.8, 1.0, 0.5, ["U"] * 3, ["VRECT", "gate", "VRECT", "pullup"],
-              dummies=("VRECT", "pullup"))
-    uy = up["diff"][1]
-    track(d, ch, up, "gate", uy + 0.3, uy + 0.67)
+    up = prow(d, ch, above(down) + 0.8 + TIE + 0.8, 1.0, 0.5, ["U"] * 3, ["VRECT", "gate", "VRECT", "pullup"],
+              dummies=("VRECT", None))
+    y0 = up["diff"][1]
+    track(d, ch, up, "gate", y0 + 0.3, y0 + 0.67)
     join(d, up, "pullup", up["bars"]["U"])
-    gate(d, ch, up, "U", "pullup")
+    gate(d, ch, up, "U", "pullup", strap=PULLUP)
+    d.box(MET3, PULLUP, pullup, PULLUP + SPINE, up["bars"]["U"][1] + 0.4)
 
     # the flag's leak from VRECT
-    leak = prow(d, ch, uy + 2.3 + TIE + 0.8, 0.42, 0.15, ["L"], ["nobias", "VRECT"])
-    ly = leak["diff"][1]
-    track(d, ch, leak, "nobias", ly + 0.025, ly + 0.395)
+    leak = prow(d, ch, above(up) + 0.8 + TIE + 0.8, 0.42, 0.15, ["L"], ["nobias", "VRECT"])
+    y0 = leak["diff"][1]
+    track(d, ch, leak, "nobias", y0 + 0.025, y0 + 0.395)
     join(d, leak, "VRECT", leak["bars"]["L"])
-    d.box(NWELL, -0.5 - WELL, well, down["diff"][2] + 0.3 + WELL, leak["bars"]["L"][3] + 0.5)
-    y = leak["bars"]["L"][3] + 0.5 + WELL + 1.5
 
-    ladder(d, ch, y)
-    resistors(d, ch, 39.8)
+    # The reference's mirror, its NB unit just above the well and its MIM beside them: capacitance from the
+    # mirror's gate to VSS works against that MIM, and the knee then wanders with every edge of VRECT.
+    local = prow(d, ch, above(leak) + 0.8 + TIE + 0.8, 2.0, 2.0, ["K"] * 3, ["VRECT", "local", "VRECT", "mirror"],
+                 dummies=("VRECT", None))
+    y0 = local["diff"][1]
+    track(d, ch, local, "local", y0 + 0.8, y0 + 1.17)
+    join(d, local, "mirror", local["bars"]["K"])
+    bar = local["bars"]["K"]
+    top = bar[3] + 0.5
+    d.box(NWELL, -0.5 - WELL, well, local["diff"][2] + 0.3 + WELL, top)
+
+    unit = mos(d, "n", 0.0, top + 1.5 + TIE + 0.75, 1.0, 4.0, ["N"], ["VSS", "mirror"], dummies=("VSS", None))
+    y0 = unit["diff"][1]
+    strip = tap(d, "p", 0.0, y0 - 0.75 - TIE, unit["diff"][2] + 0.3, y0 - 0.75)
+    ch.reach("VSS", strip[1], strip[3], strip[2], layer=MET1)
+    rail(d, unit, "VSS", strip[3])
+    gate(d, ch, unit, "N", "NB")
+    column = unit["columns"][-1][1]
+    riser = local["diff"][2] + 1.0
+    d.box(MET1, bar[0], bar[1], riser + 0.4, bar[3])
+    d.via(MET1, MET2, riser, bar[1], riser + 0.4, bar[1] + 0.4)
+    d.via(MET1, MET2, column[0], y0 + 0.3, column[2], y0 + 0.67)
+    d.box(MET2, riser, bar[1], riser + 0.4, y0 + 0.67)
+    d.box(MET2, column[0] - 0.045, y0 + 0.3, riser + 0.4, y0 + 0.67)
+    ch.note(MET2, "mirror", (column[0], bar[1], riser + 0.4, y0 + 0.67))
+    plate, strip = mim(d, riser + 2.0, bar[1], 4.0, 4.0)
+    d.via(MET2, MET3, strip[0], bar[1], strip[2], bar[1] + 0.4)
+    d.box(MET2, riser, bar[1], strip[2], bar[1] + 0.4)
+    ch.note(MET2, "mirror", (riser, bar[1], strip[2], bar[1] + 0.4))
+    ch.note(MET4, "VRECT", plate)
+    high = ch.free("VRECT", plate[1], plate[3], plate[2] - 0.5, layer=MET4, height=0.6)
+    ch.reach("VRECT", high, high + 0.6, plate[2] - 0.5, layer=MET4)
+
+    ladder(d, ch, above(unit) + 1.0)
+    resistors(d, ch, max(above(units), floor + 15.5 + 1.34) + 2.5)
 
     # the other MIMs right of the channel, bottom to top
     y = 0.5
-    for size, top_net, bottom_net in ((12.25, "tap2", "tap1"), (12.25, "quiet", "tap2"), (10.0, "lead", "sense"),
+    for size, top_net, bottom_net in ((12.25, "quiet", "half"), (10.0, "lead", "sense"), (10.0, "quiet", "boost"),
                                       (3.16, "VRECT", "hold"), (2.0, "VRECT", "nobias")):
         cap(d, ch, MIM_X, y, size, top_net, bottom_net)
         y += size + MIM_GAP
 
     ch.draw()
-    for port in ("NB", "VREF"):
-        low, high = ch.span[port]
-        d.label(MET3, port, ch.x[port], low, ch.x[port] + SPINE, high)
+    low, high = ch.span["NB"]
+    d.label(MET3, "NB", ch.x["NB"], low, ch.x["NB"] + SPINE, high)
     return d.cell
 
 
+def above(row):
+    """The height clear of a row's gate bars and their wires, where the next row's tie strip can start."""
+    return max([row["diff"][3]] + [bar[3] for bar in row["bars"].values()]) + 0.5
+
+
 def ladder(d, ch, y):
-    """xs1 to xs3 side by side in their own wells, dummies at both ends; each net climbs to its own level."""
-    units = [("quiet", "tap2", ("quiet", None)), ("tap2", "tap1", (None, None)), ("tap1", "VSS", (None, "VSS"))]
-    levels = {net: y + 2.6 + 0.7 * i for i, net in enumerate(["quiet", "tap2", "tap1", "VSS"])}
+    """xs1 and xs2 side by side in their own wells, dummies at both ends; each net climbs to its own level."""
+    units = [("quiet", "half", ("quiet", None)), ("half", "VSS", (None, "VSS"))]
+    levels = {net: y + 2.6 + 0.7 * i for i, net in enumerate(["quiet", "half", "VSS"])}
     climbs = []
     for i, (source, drain, dummies) in enumerate(units):
-        x = 1.0 + 4.0 * i
-        unit = mos(d, "p", x, y + 1.3, 0.42, 0.15, ["S"], [source, drain], gap=0.17, dummies=dummies)
+        x = 1.0 + 4.5 * i
+        unit = mos(d, "p", x, y + 1.3, 0.42, 0.5, ["S"], [source, drain], gap=0.17, dummies=dummies)
         x0, _, x1, _ = unit["diff"]
         strip = tap(d, "n", x0 - 0.3, y, x1 + 0.3, y + TIE)
         rail(d, unit, source, strip[3])
@@ -340,25 +404,34 @@ def ladder(d, ch, y):
 
 
 def resistors(d, ch, base):
-    """The lead's sense resistor as one meander of equal segments, and the two filters, right of the rows."""
-    sense_end, tap_end = resistor(d, 12.5, base, 200.0, segments=10)
-    ch.head("sense", sense_end)
-    ch.head("tap1", tap_end)
-    for x, length, bottom in ((8.5, 11.0, "quiet"), (9.5, 9.0, "lead")):
-        y = base + settle(ch, x, base, length, bottom)
-        low, high = resistor(d, x, y, length)
+    """The two filters right of the rows; the reference's resistor and the lead's far right, reached on met2
+    under the MIMs."""
+    for x, length, bottom in ((13.5, 11.0, "quiet"), (14.5, 9.0, "lead")):
+        lift = settle(ch, base, [(bottom, x, 0.0), ("VRECT", x, length + 2.0)])
+        low, high = resistor(d, x, base + lift, length)
         ch.head(bottom, low)
         ch.head("VRECT", high)
 
+    # six series units of the schematic as one meander
+    pitch = RESISTOR_PITCH
+    ends = resistor(d, REFERENCE_X, 2.6, 1500.0, segments=22, pitch=pitch)
+    for net, end in zip(("local", "diode"), ends):
+        ch.head(net, end, layer=MET2)
+    ends = resistor(d, REFERENCE_X + 22 * pitch + 2.0, 4.6, 200.0, segments=4, pitch=pitch)
+    for net, end in zip(("half", "sense"), ends):
+        ch.head(net, end, layer=MET2)
 
-def settle(ch, x, base, length, bottom):
-    """The lowest lift from base at which both ends of a straight resistor find room for their stacks."""
-    for step in range(60):
-        y = base + 0.1 * step
+
+def settle(ch, base, heads):
+    """The lowest lift from base at which every end (net, x, height of its li above base less 2.08) finds
+    room for its via stack and its wire."""
+    for step in range(80):
+        lift = 0.1 * step
         try:
-            for net, y0 in ((bottom, y - 2.08), ("VRECT", y + length - 0.08)):
+            for net, x, height in heads:
+                y0 = base + lift + height - 2.08
                 ch.free(net, y0, y0 + 2.16, x, layer=MET4, stack=(x - 0.05, x + 0.4))
         except ValueError:
             continue
-        return 0.1 * step
-    raise ValueError(f"no height for the resistor at x = {x}")
+        return lift
+    raise ValueError(f"no height for the resistor ends {heads}")
