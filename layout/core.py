@@ -130,8 +130,8 @@ def mos(d, kind, x, y, w, l, gates, columns, bars="top", gap=None, dummies=(None
     gates holds a device label for each finger, left to right; columns the net of each source/drain column
     (one more than gates). bars gives the side of each label's poly gate bar, "top" or "bottom", or one side
     for all. gap, if given, sets the space from diffusion to the bars. dummies names the net of a dummy finger
-    at the left and right ends, or None: the dummy's gate and outer column are joined on li, and the column
-    beside it must be on the same net, so LVS drops it as shorted. Returns {"diff": box,
+    at the left and right ends, or None. A dummy's gate and outer column are joined on li, and the column
+    beside it must be on the same net, so that LVS drops it as shorted. Returns {"diff": box,
     "columns": [(net, met1 box)], "bars": {label: met1 box}}, the columns including the dummies' own.
     """
     if len(columns) != len(gates) + 1:
