@@ -3,7 +3,7 @@
 from core import LI, MET1, MET2, MET3, MET4, NWELL, WELL, Drawing, mim, mos, resistor, tap
 
 # one met3 spine for each net, VRECT first so that its bus from the shunt meets it without a crossing
-NETS = ["VRECT", "VSS", "gate", "tail", "sense", "spare", "nobias", "hold", "NB", "local", "diode", "boost", "half",
+NETS = ["VRECT", "VSS", "gate", "tail", "sense", "surge", "nobias", "hold", "NB", "local", "diode", "boost", "half",
         "quiet", "lead"]
 CHANNEL = 19.4
 PITCH = 0.8
@@ -227,20 +227,25 @@ def draw(layout):
     track(d, channel, tail, "tail", y0 + 0.025, y0 + 0.395)
     gate(d, channel, tail, "T", "local")
 
-    # edge boost: eight tail copies and their diode at the right
-    boost = nrow(d, above(tail) + 0.75 + TIE, 1.0, 0.5, ["B"] * 9, ["VSS", "tail"] * 4 + ["VSS", "boost"],
+    # edge boost: eight copies of the diode at the right, into the tail through the local reference's switch
+    boost = nrow(d, above(tail) + 0.75 + TIE, 1.0, 0.5, ["B"] * 9, ["VSS", "surge"] * 4 + ["VSS", "boost"],
                  dummies=("VSS", "boost"))
     y0 = boost["diff"][1]
-    track(d, channel, boost, "tail", y0 + 0.3, y0 + 0.67)
+    track(d, channel, boost, "surge", y0 + 0.3, y0 + 0.67)
     join(d, boost, "boost", boost["bars"]["B"])
     gate(d, channel, boost, "B", "boost")
 
-    # NB units: the release tail's two and the flag's
-    units = nrow(d, above(boost) + 0.75 + TIE, 1.0, 4.0, ["N"] * 3, ["VSS", "spare", "VSS", "nobias"],
-                 dummies=("VSS", "nobias"))
+    # the switch, its 16 um as four fingers
+    enable = nrow(d, above(boost) + 0.75 + TIE, 4.0, 0.15, ["E"] * 4, ["surge", "tail", "surge", "tail", "surge"])
+    y0 = enable["diff"][1]
+    track(d, channel, enable, "surge", y0 + 0.8, y0 + 1.17)
+    track(d, channel, enable, "tail", y0 + 2.4, y0 + 2.77)
+    gate(d, channel, enable, "E", "local")
+
+    # the flag's NB unit
+    units = nrow(d, above(enable) + 0.75 + TIE, 1.0, 4.0, ["N"], ["VSS", "nobias"], dummies=("VSS", None))
     y0 = units["diff"][1]
-    track(d, channel, units, "spare", y0 + 0.03, y0 + 0.4)
-    track(d, channel, units, "nobias", y0 + 0.58, y0 + 0.95)
+    track(d, channel, units, "nobias", y0 + 0.3, y0 + 0.67)
     gate(d, channel, units, "N", "NB")
 
     # the reference's diode
@@ -248,15 +253,8 @@ def draw(layout):
     join(d, diode, "diode", diode["bars"]["G"])
     gate(d, channel, diode, "G", "diode")
 
-    # release switch
-    switch = nrow(d, above(diode) + 0.75 + TIE, 1.0, 0.15, ["W"], ["tail", "spare"])
-    y0 = switch["diff"][1]
-    track(d, channel, switch, "tail", y0 + 0.03, y0 + 0.4)
-    track(d, channel, switch, "spare", y0 + 0.58, y0 + 0.95)
-    gate(d, channel, switch, "W", "gate")
-
     # start-up hold and the flag's pull-down, both on the gate
-    hold = nrow(d, above(switch) + 0.75 + TIE, 2.0, 0.15, ["H"], ["gate", "VSS"], reach=4.9)
+    hold = nrow(d, above(diode) + 0.75 + TIE, 2.0, 0.15, ["H"], ["gate", "VSS"], reach=4.9)
     y0 = hold["diff"][1]
     flag = mos(d, "n", 3.0, y0, 0.42, 1.0, ["F"], ["gate", "VSS"])
     rail(d, flag, "VSS", y0 - 0.75)
