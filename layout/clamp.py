@@ -3,8 +3,8 @@
 from core import LI, MET1, MET2, MET3, MET4, NWELL, WELL, Drawing, mim, mos, resistor, tap
 
 # one met3 spine for each net, VRECT first so that its bus from the shunt meets it without a crossing
-NETS = ["VRECT", "VSS", "gate", "tail", "sense", "surge", "nobias", "hold", "NB", "local", "diode", "boost", "half",
-        "quiet", "lead"]
+NETS = ["VRECT", "VSS", "tail", "sense", "surge", "nobias", "hold", "NB", "local", "diode", "boost", "half", "quiet",
+        "lead"]
 CHANNEL = 19.4
 PITCH = 0.8
 SPINE = 0.4
@@ -21,6 +21,7 @@ LEVELS = (MET1, MET2, MET4)             # the wiring levels the channel checks
 RESISTOR_PITCH = 0.6                   # segments 0.25 apart
 REFERENCE_X = 48.6                     # the reference's 1.5 mm resistor, right of the MIMs
 PULLUP, PULLDOWN = 7.0, 11.8           # met3 straps of the loop's mirror nets, kept out of the channel
+GATE = -1.3                            # the shunt gate's met3 riser, left of the rows and 1.34 clear of capm
 
 
 class Channel:
@@ -37,7 +38,10 @@ class Channel:
         x0, y0, x1, y1 = box
         space = SPACE[layer]
         for other, (a0, b0, a1, b1) in self.wires[layer]:
-            if other != net and x0 < a1 + space and a0 < x1 + space and y0 < b1 + space and b0 < y1 + space:
+            near = x0 < a1 + space and a0 < x1 + space and y0 < b1 + space and b0 < y1 + space
+            touching = x0 <= a1 and a0 <= x1 and y0 <= b1 and b0 <= y1
+            # one net's pieces either join or keep their distance
+            if near and (other != net or not touching):
                 return False
         return True
 
@@ -146,7 +150,10 @@ def track(d, channel, row, net, y0, y1, strap=None):
     columns = [box for name, box in row["columns"] if name == net]
     for x0, _, x1, _ in columns:
         d.via(MET1, MET2, x0, y0, x1, y1)
-    wire(d, channel, net, y0, y1, columns[0][0] - 0.045, strap)
+    if strap is not None and strap < columns[0][0]:
+        wire(d, channel, net, y0, y1, columns[-1][2] + 0.045, strap)
+    else:
+        wire(d, channel, net, y0, y1, columns[0][0] - 0.045, strap)
 
 
 def gate(d, channel, row, label, net, strap=None):
@@ -163,9 +170,15 @@ def wire(d, channel, net, y0, y1, x, strap):
     if strap is None:
         channel.reach(net, y0, y1, x)
         return
-    channel.note(MET2, net, (x, y0, strap + SPINE, y1))
-    d.box(MET2, x, y0, strap + SPINE, y1)
+    channel.note(MET2, net, (min(x, strap), y0, max(x, strap + SPINE), y1))
+    d.box(MET2, min(x, strap), y0, max(x, strap + SPINE), y1)
     d.via(MET2, MET3, strap, y0, strap + SPINE, y1)
+
+
+def rise(d, y0, y1, x):
+    """A met2 wire from x left to the shunt gate's riser."""
+    d.box(MET2, GATE, y0, x, y1)
+    d.via(MET2, MET3, GATE, y0, GATE + SPINE, y1)
 
 
 def nrow(d, y, w, l, gates, columns, bars="top", dummies=(None, None), tie=0.75, reach=None):
@@ -206,7 +219,16 @@ def draw(layout):
         else:
             d.box(MET2, x0 - 0.045, y0 + 0.06, x1 + 0.045, BUS[1])
             d.via(MET2, MET3, x0 - 0.045, BUS[0], x1 + 0.045, BUS[1])
-    gate(d, channel, shunt, "S", "gate")
+    # The shunt gate reaches the rows up a riser on their left, with short wires, where a spine in the
+    # channel cost ~10 fF to VSS, which takes from Cc's kick on a fast edge.
+    x0, y0, x1, y1 = shunt["bars"]["S"]
+    end = shunt["diff"][2] + 0.7
+    d.box(MET1, -0.1, y0, end, y1)
+    d.via(MET1, MET2, -0.1, y0, 0.22, y0 + 0.4)
+    d.via(MET1, MET2, end - 0.4, y0, end, y0 + 0.4)
+    d.box(MET2, GATE, y0, 0.22, y0 + 0.4)
+    d.via(MET2, MET3, GATE, y0, GATE + SPINE, y0 + 0.4)
+    riser = y0
     d.box(MET3, 0.0, BUS[0], channel.x["VRECT"], BUS[1])
     channel.extend("VRECT", *BUS)
     d.label(MET3, "VRECT", 0.0, BUS[0], 3.0, BUS[1])
@@ -214,9 +236,9 @@ def draw(layout):
     # Cc beside the shunt, its top plate up to the bus
     top, strip = mim(d, 5.0, 0.5, 12.25, 12.25)
     channel.note(MET4, "VRECT", top)
-    low = channel.free("gate", 0.5, 12.75, strip[0])
-    d.via(MET2, MET3, strip[0], low, strip[2], low + 0.4)
-    channel.reach("gate", low, low + 0.4, strip[0])
+    d.box(MET3, 4.0, y0 - 0.05, 5.0, y0 + 0.45)
+    d.via(MET2, MET3, 4.05, y0, 4.45, y0 + 0.4)
+    d.box(MET2, end - 0.4, y0, 4.45, y0 + 0.4)
     d.box(MET4, 6.0, top[3] - 0.5, 7.0, BUS[1])
     d.via(MET3, MET4, 6.0, BUS[0], 7.0, BUS[1])
     floor = BUS[1] + 1.5
@@ -261,7 +283,7 @@ def draw(layout):
     for row in (hold, flag):
         x0, _, x1, _ = row["columns"][0][1]
         d.via(MET1, MET2, x0, y0 + 0.03, x1, y0 + 0.4)
-    channel.reach("gate", y0 + 0.03, y0 + 0.4, hold["columns"][0][1][0] - 0.045)
+    rise(d, y0 + 0.03, y0 + 0.4, flag["columns"][0][1][2] + 0.045)
     gate(d, channel, flag, "F", "nobias")
     gate(d, channel, hold, "H", "hold")
 
@@ -276,7 +298,7 @@ def draw(layout):
     mirror = nrow(d, above(detector) + 0.75 + TIE, 1.0, 1.0, ["M"] * 7,
                   ["VSS", "gate"] * 3 + ["VSS", "pulldown"], dummies=("VSS", None))
     y0 = mirror["diff"][1]
-    track(d, channel, mirror, "gate", y0 + 0.3, y0 + 0.67)
+    track(d, channel, mirror, "gate", y0 + 0.3, y0 + 0.67, strap=GATE)
     join(d, mirror, "pulldown", mirror["bars"]["M"])
     gate(d, channel, mirror, "M", "pulldown", strap=PULLDOWN)
     pulldown = mirror["bars"]["M"][1]
@@ -309,7 +331,8 @@ def draw(layout):
     up = prow(d, channel, above(down) + 0.8 + TIE + 0.8, 1.0, 0.5, ["U"] * 3, ["VRECT", "gate", "VRECT", "pullup"],
               dummies=("VRECT", None))
     y0 = up["diff"][1]
-    track(d, channel, up, "gate", y0 + 0.3, y0 + 0.67)
+    track(d, channel, up, "gate", y0 + 0.3, y0 + 0.67, strap=GATE)
+    d.box(MET3, GATE, riser, GATE + SPINE, y0 + 0.67)
     join(d, up, "pullup", up["bars"]["U"])
     gate(d, channel, up, "U", "pullup", strap=PULLUP)
     d.box(MET3, PULLUP, pullup, PULLUP + SPINE, up["bars"]["U"][1] + 0.4)
