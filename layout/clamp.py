@@ -243,11 +243,17 @@ def draw(layout):
     d.via(MET3, MET4, 6.0, BUS[0], 7.0, BUS[1])
     floor = BUS[1] + 1.5
 
-    # tail from the local reference
-    tail = nrow(d, floor + 0.75 + TIE, 0.42, 16.0, ["T"], ["tail", "VSS"])
+    # tail from the local reference, two long devices in series joined at their left columns
+    lower = nrow(d, floor + 0.75 + TIE, 0.42, 16.0, ["T"], ["stack", "VSS"])
+    gate(d, channel, lower, "T", "local")
+    tail = nrow(d, above(lower) + 0.75 + TIE, 0.42, 16.0, ["T"], ["stack", "tail"])
     y0 = tail["diff"][1]
     track(d, channel, tail, "tail", y0 + 0.025, y0 + 0.395)
     gate(d, channel, tail, "T", "local")
+    x0, y1, x1, _ = lower["columns"][0][1]
+    d.via(MET1, MET2, x0, y1 + 0.045, x1, y1 + 0.415)
+    d.via(MET1, MET2, x0, y0 + 0.025, x1, y0 + 0.395)
+    d.box(MET2, x0 - 0.045, y1 + 0.045, x1 + 0.045, y0 + 0.395)
 
     # edge boost: eight copies of the diode at the right, into the tail through the local reference's switch
     boost = nrow(d, above(tail) + 0.75 + TIE, 1.0, 0.5, ["B"] * 9, ["VSS", "surge"] * 4 + ["VSS", "boost"],
@@ -295,13 +301,18 @@ def draw(layout):
 
     # The loop's mirrors sit next to the pair and the PMOS rows, with no dummy on their diode nodes and no
     # detour through the channel: 10 fF more on refleg sets the clamp relaxing at tens of uA.
-    mirror = nrow(d, above(detector) + 0.75 + TIE, 1.0, 1.0, ["M"] * 7,
+    copies = nrow(d, above(detector) + 0.75 + TIE, 1.0, 1.0, ["M"] * 6, ["VSS", "gate"] * 3 + ["VSS"],
+                  dummies=("VSS", "VSS"))
+    y0 = copies["diff"][1]
+    track(d, channel, copies, "gate", y0 + 0.3, y0 + 0.67, strap=GATE)
+    gate(d, channel, copies, "M", "pulldown", strap=PULLDOWN)
+    pulldown = copies["bars"]["M"][1]
+    mirror = nrow(d, above(copies) + 0.75 + TIE, 1.0, 1.0, ["M"] * 7,
                   ["VSS", "gate"] * 3 + ["VSS", "pulldown"], dummies=("VSS", None))
     y0 = mirror["diff"][1]
     track(d, channel, mirror, "gate", y0 + 0.3, y0 + 0.67, strap=GATE)
     join(d, mirror, "pulldown", mirror["bars"]["M"])
     gate(d, channel, mirror, "M", "pulldown", strap=PULLDOWN)
-    pulldown = mirror["bars"]["M"][1]
 
     # pair: the local reference's device beside the two sense devices, one tail column between them
     pair = nrow(d, above(mirror) + 1.0 + TIE, 4.0, 0.18, ["V", "C", "C"], ["refleg", "tail", "pullup", "tail"],
@@ -319,8 +330,8 @@ def draw(layout):
 
     # PMOS mirrors in one VRECT well, refleg straight up from the pair's left column
     well = above(pair) + 0.5
-    down = prow(d, channel, well + 1.0 + TIE + 0.8, 1.0, 0.5, ["R"] * 5,
-                ["refleg", "VRECT", "pulldown", "VRECT", "pulldown", "VRECT"], dummies=(None, "VRECT"), start=0.6)
+    down = prow(d, channel, well + 1.0 + TIE + 0.8, 1.0, 0.5, ["R"] * 3, ["refleg", "VRECT", "pulldown", "VRECT"],
+                dummies=(None, "VRECT"), start=0.6)
     y0 = down["diff"][1]
     track(d, channel, down, "pulldown", y0 + 0.3, y0 + 0.67, strap=PULLDOWN)
     d.box(MET3, PULLDOWN, pulldown, PULLDOWN + SPINE, y0 + 0.67)
