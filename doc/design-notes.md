@@ -196,6 +196,47 @@ Development runs: the clamp alone, NB from a 50 nA stand-in into one w=1 l=4 uni
 - Result (schematic, each at tt / ss_cold / ff_hot): `make clamp-iv`: knee at 10 uA 1.572 / 1.599 / 1.571 V, at
   1.5 mA 1.579 / 1.606 / 1.578 V, 0.26 / 0.21 / 0.35 uA at 1.2 V.
 
+### C-9. Failures on the way to C-8
+- Eight resistor units (I R 0.22 V) with the tail (w=0.42 l=8) on the sense node put the knee at 1.670 / 1.673 /
+  1.708 V, and the clamp drew 1.53 uA at 1.5 V at ff_hot: a tail gated near 0.75 V sits in moderate inversion
+  below the knee. Six units with a w=0.42 l=16 tail gave 1.551 / 1.571 / 1.553 V (development runs).
+- With that weak tail ovp reached 2.066 V at ss_cold, the gate rising at about 2 uA on the edge. Development runs
+  at ss_cold: a second VRECT/3 ladder for the old tail gave 1.816 V but 2.17 uA at 1.5 V at ff_hot; the edge
+  boost gave 1.870 V (98 fF, four copies), 1.837 V (200 fF, four copies) and 1.808 V (200 fF, eight copies).
+- Ladder diodes with l=1 carry 0.7 nA at ss_cold, so the half tap kept the capacitive ratio it got at start-up,
+  and with l=0.15 they drew 3.8 uA at ff_hot; l=0.5 gives 3 nA and 0.1 uA. The lower ladder MIM was sized by runs
+  (15.3 um kept), since the gate, well and resistor capacitances on the tap are not linear.
+
+### C-10. First drawing of the clamp: the loop relaxed on the extracted netlist
+- Seen: with every net on a channel spine and dummies at both ends of every row, `signoff sim signoff/core.toml
+  clamp_alone --corner tt` gave the store at 1.5 mA as 2.506 V extracted (1.513 V on the schematic), swinging
+  between 1.14 and 2.5 V from 5 uA to 2 mA.
+- Cause: capacitance on the diode nodes of the loop's mirrors. refleg carried 17 fF of wiring and a w=4 dummy; in
+  development runs of the schematic 10 fF more on refleg set the clamp relaxing up to about 0.4 mA, and 3 fF did
+  not. The reference's mirror gate came next, its capacitance to VSS working against its MIM.
+- Fix: the pair sits under the PMOS mirrors with refleg as one met1 strap, pullup and pulldown on short met3
+  straps, no dummies on those diode nodes, and the reference's NB unit and MIM beside its mirror: refleg 2.8 fF,
+  pullup 5.0 fF, pulldown 11.8 fF, the mirror gate 8.8 fF, and the store at 1.5 mA 1.516 V (tt, extracted). At
+  5 uA the extracted clamp still rings for about 10 us where the schematic has settled (21 / 51 / 3 mV peak to peak
+  at tt / ss_cold / ff_hot, development runs of the clamp_alone deck).
+
+### C-11. The shunt gate's wiring took from Cc's kick
+- Seen: the clamp alone on a 1 to 6 mA current step overshot by 277 mV extracted against 264 mV on the schematic
+  (development runs); removing only the gate's parasitic capacitors brought it back to 263 mV.
+- Fix: the gate rises on a met3 riser beside the rows with short wires instead of a channel spine. Gate wiring fell
+  from 46 to 33 fF and the overshoot to 271 mV; most of what is left is Cc's own bottom plate.
+- Cost on the whole circuit (extracted against schematic): ovp 22 to 30 mV higher at every corner (1.868 V at
+  ss_cold), and clamp_step's first overshoot 217 mV against 121 mV at tt, its ring 7.9 mV (limit 10 mV). The
+  cause of the larger overshoot in the whole circuit was not found; the clamp alone moves only 5%.
+
+### C-12. Smaller failures while drawing the clamp
+- A tie rail that met a row's tie strip only at a corner broke tap width and spacing: the rail now runs along the
+  strips' ends.
+- Resistor via stacks left met3 under its least area: they are now 0.65 um tall.
+- Two wires of one net landing close together on a spine overlapped their via3 arrays: a wire that lands near
+  another's via now shares it.
+- The two meanders' select implants were 0.3 um apart (0.38 um needed): the meanders are now 2 um apart.
+
 ## lsw
 
 ### L-1. A plain pull-up on the switch gate opens in 36 ns at 1.0 V ss_cold but 4.5 ns at 1.8 V ff_hot
