@@ -23,7 +23,80 @@ and the clamp are drawn (layout/) and judged extracted.
 
 ## Results
 
-@@RESULTS@@
+Figures are from `signoff run signoff/maegate.toml` in CI on this commit, with rect and clamp
+extracted (their drawn netlists, capacitance only) and ref, div, por and lsw on their schematics. The
+per-bench tables of every corner are in doc/records/corners.md (`make corners MC=40`). "Pending" rows
+stand on signoff/pending with their cause.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| vcr, 1.5 V into 10 kohm | >= 75% | 82.08% | 82.05% | 80.84% | met |
+| pce, 1.5 V into 10 kohm | >= 40% | 70.83% | 74.48% | 62.48% | met |
+| pce_50 (stretch, tt) | >= 50% | 70.83% | - | - | met |
+| release, from an empty store | <= 2 us | 0.300 us | 0.458 us | 0.228 us | met |
+| step_settle, 1.5 to 1.4 V | <= 1 us | 0.062 us | 0.300 us | 0.048 us | met |
+| step_reset | 0 | 0 | 0 | 0 | met |
+| ovp, 2.5 V into 100 kohm | <= 1.90 V | 1.835 V | 1.868 V | 1.796 V | met |
+| rst_rise, slow ramp | 0.70 to 1.00 V | 0.879 V | 0.931 V | 0.814 V | met |
+| rst_hyst, slow ramp | 50 to 150 mV | 88.7 mV | 82.3 mV | 99.1 mV | met |
+| rst_rise_mm, 30 samples | 0.70 to 1.00 V over 3 sigma | no figure | no figure | no figure | pending |
+| rst_hyst_mm, 30 samples | 50 to 150 mV over 3 sigma | no figure | no figure | no figure | pending |
+| iq, 1.2 V, no RF (tt) | <= 2 uA | 1.908 uA | - | - | met |
+| function_tt, function (tran) | 0 misses | 0 | 0 | 0 | met |
+| ref_start | <= 2 us | 0.396 us | 0.562 us | 0.212 us | met |
+| ref_start_1us (stretch) | <= 1 us | 0.396 us | 0.562 us | 0.212 us | met |
+| clamp_pm | >= 45 deg | 104.2 deg | 104.1 deg | 104.5 deg | met |
+| model | <= 30 mV | - | - | - | pending (not built) |
+| en_low_reset_first (project) | >= 0 ns | 9.5 ns | 9.7 ns | 9.2 ns | met |
+| en_high_fresh_reset (project) | >= 50 ns | 78.4 ns | 113.7 ns | 60.7 ns | met |
+| second_burst_release (project) | <= 2 us | 0.178 us | 0.400 us | 0.145 us | met |
+| clamp_share, 1.8 V into 10 kohm (project) | <= 1% | 0.22% | 0.11% | 0.49% | met |
+| clamp_ring, 2.0 to 2.5 V step (project) | <= 10 mV | 7.96 mV | 6.78 mV | 5.93 mV | met |
+| rst_vref_err (project) | <= 5% | 3.03% | 2.82% | 2.56% | met |
+| rst_vref_err_mm, 30 samples (project) | <= 5% | no figure | no figure | no figure | pending |
+| tap_tracking, burst (project) | <= 1% | 0.50% | 0.66% | 0.06% | met |
+| slowfall_reset_* (project, one row a corner) | >= 0.763 / 0.822 / 0.687 V | 0.777 V | 0.807 V | 0.707 V | tt and ff_hot met, ss_cold pending |
+| slowfall_vout (project) | >= 90% | 99.10% | 96.75% | 99.60% | met |
+
+The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). The
+slow-ramp figures of all 90 runs lie inside the limits: rising trip 0.788 to 0.956 V and hysteresis 72 to
+106 mV over 3 sigma, VREF's error at the decisions at most 3.6%.
+
+The reset thresholds depend on the ramp (`signoff sim signoff/maegate.toml rst --corner X`):
+
+| Ramp of VRECT | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slow (0 to 1.2 V in 40 ms), rising / falling | 0.879 / 0.790 V | 0.931 / 0.849 V | 0.814 / 0.715 V |
+| 1 V/us, the pace of a burst, rising / falling | 1.003 / 0.935 V | 1.083 / 0.956 V | 0.906 / 0.990 V |
+
+On a 1 V/us rise the comparator's delay adds 80 to 150 mV, so a burst releases at up to 1.08 V (ss_cold); the
+specification's window applies to the slow ramp. On a fast fall the brown-out path (a lag detector and a level
+pair near 0.95 V) asserts before the comparator, so the falling threshold at 1 V/us lies above the slow one,
+and at ff_hot even above the rising one.
+
+`make tran-typ` runs the whole circuit at tt in about 7 minutes on one core. In CI, with every bench at
+three corners, the longest bench is slowfall (20 us of RF, about 16 minutes a corner on the extracted core).
+
+## The drawn core
+
+The rectifier and the clamp are drawn by layout/core.py (`make layout`), DRC-clean in KLayout's deck and
+Magic's rules and LVS-matched with netgen (`signoff run signoff/core.toml`, SIGNOFF PASS). Every row of
+signoff/maegate.toml simulates their extracted netlists (capacitance only); ref, div, por and lsw are
+schematic, and the top-level nets carry estimated wire loads.
+
+| Cell | Area | Wiring capacitance | Row on the block alone (tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| rect | 3035 um2 | 301 fF | rect_vcr, output at 1.5 V into 10 kohm (at least 75%): 82.25 / 82.24 / 81.02% |
+| clamp | 5783 um2 | 364 fF | clamp_ovp, store at 1.5 mA of clamp current (at most 1.90 V): 1.516 / 1.611 / 1.402 V |
+
+The rectifier's two halves are mirror images about its vertical axis: the PMOS pass pair (common source VRECT,
+one well) above the NMOS pair (common source VSS), the two bootstrap networks and their MIMs left and right,
+and the pin buses at the outer edges. The clamp has its device rows on the left, a channel of met3 spines in
+the middle and the MIMs and long resistors on the right; the shunt sits in the lower left corner between the
+VSS and VRECT buses, and the loop's mirror nodes are wired locally without dummies, because the loop does not
+tolerate capacitance there (design notes, C-10).
+
+![rect](doc/layout-rect.png) ![clamp](doc/layout-clamp.png)
 
 ## Commands
 

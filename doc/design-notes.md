@@ -365,6 +365,22 @@ Development runs: div and por with stand-ins (VREF 0.425 V from a source, NB fro
 ### P-11. lsw: the switch widened to 960 um
 - Seen: with 640 um, VOUT fell to 91% of VRECT at RF off at ss_cold before the reset (block run). Fix: 960 um.
 
+### P-12. The slow fall at ss_cold resets late (open, see the pending list)
+- Seen: `signoff run signoff/maegate.toml` (rect and clamp extracted): slowfall at ss_cold resets at VRECT
+  0.807 V, 42 mV of VRECT under the slow-ramp falling trip (0.849 V) and under its row's 0.822 V. tt and ff_hot
+  reset 13 and 8 mV late. Before the clamp took its own reference and before the core was drawn, the same bench
+  gave 0.832 V at ss_cold (schematic).
+- Cause: not found yet. The comparator's tail is eight NB units, slowest at ss_cold, and in this bench the store
+  carries RF ripple and the clamp's new bias, which the rst ramps do not.
+
+### P-13. One mismatch sample released during the hold before rst's fast ramp (open, see the pending list)
+- Seen: `signoff run signoff/maegate.toml`, rst at ff_hot, sample 9 of 30: DEC was already high when the 1 V/us
+  ramp began from the 0.75 V hold, so the fast-ramp figures have no value and the three mismatch rows none. That
+  sample's slow rising trip is 0.786 V, the lowest of the 90 runs.
+- Cause: the hold is 36 mV of VRECT under that trip, and the 0 to 0.75 V power-up before it passes through the
+  reference's start. Whether the release comes from the start-up or from the hold alone has not been run yet; a
+  release during start-up would be the L2 hazard again and must be closed at the reference, not in the bench.
+
 ## ref
 
 Development runs: the reference alone, NB loaded with eight unit sinks, VREF with one gate.
