@@ -25,7 +25,9 @@ and the clamp are drawn (layout/) and judged extracted.
 
 Figures are from `signoff run signoff/maegate.toml` in CI on this commit, with rect and clamp
 extracted (their drawn netlists, capacitance only) and ref, div, por and lsw on their schematics. The
-per-bench tables of every corner are in doc/records/corners.md (`make corners MC=40`). "Pending" rows
+per-bench tables of every corner are in doc/records/corners.md (`make corners MC=40`); that record judges
+every row at all three corners, also those that the sign-off applies at one corner only (iq at tt, each
+slowfall_reset row at its own corner), so its misses of those rows at other corners are not misses of the row. "Pending" rows
 stand on signoff/pending with their cause.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
