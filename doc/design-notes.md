@@ -370,8 +370,12 @@ Development runs: div and por with stand-ins (VREF 0.425 V from a source, NB fro
   0.807 V, 42 mV of VRECT under the slow-ramp falling trip (0.849 V) and under its row's 0.822 V. tt and ff_hot
   reset 13 and 8 mV late. Before the clamp took its own reference and before the core was drawn, the same bench
   gave 0.832 V at ss_cold (schematic).
-- Cause: not found yet. The comparator's tail is eight NB units, slowest at ss_cold, and in this bench the store
-  carries RF ripple and the clamp's new bias, which the rst ramps do not.
+- Split (`signoff sim` of slowfall at ss_cold with one block drawn at a time): rect extracted, clamp schematic
+  0.808 V, VRECT falling at 109 mV/us at the reset; clamp extracted, rect schematic 0.834 V at 10 mV/us; both
+  schematic 0.833 V.
+- Cause: near the trip at ss_cold the extracted rectifier's output falls away (109 mV/us where the amplitude
+  asks ~20 mV/us), so the reset meets a fast fall and comes the comparator's delay late. Why the drawn rectifier
+  loses its output there, at about 1.1 V of amplitude, has not been run yet; the fix belongs in the rectifier.
 
 ### P-13. One mismatch sample released during the hold before rst's fast ramp (open, see the pending list)
 - Seen: `signoff run signoff/maegate.toml`, rst at ff_hot, sample 9 of 30: DEC was already high when the 1 V/us
