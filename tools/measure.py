@@ -239,9 +239,17 @@ def reset_level(t, vrect, vout, rstn, t_from, lead=1e-6):
         raise Void("the reset comes too early in the record for its slope")
     now = mean(t, vrect, at - PERIOD, at)
     earlier = mean(t, vrect, at - lead - PERIOD, at - lead)
-    inside = (t >= t_from) & (t < at) & (vrect > 0)
+    lowest = lowest_ratio(t, vrect, vout, t_from, at)
+    if lowest is None:
+        raise Void("no sample between the start of the fall and the reset")
     return {"vrect_at_reset_v": float(np.interp(at, t, vrect)), "vrect_slope_mv_us": 1e-3 * (now - earlier) / lead,
-            "vout_min_released_pct": 100 * float(np.min(vout[inside] / vrect[inside]))}
+            "vout_min_released_pct": 100 * lowest}
+
+
+def lowest_ratio(t, vrect, vout, t0, t1):
+    """The lowest VOUT/VRECT from t0 to before t1 (where VRECT is positive), or None if no sample lies there."""
+    inside = (t >= t0) & (t < t1) & (vrect > 0)
+    return float(np.min(vout[inside] / vrect[inside])) if np.any(inside) else None
 
 
 def switch_off(t, vrect, vout, rstn, sg, t_event, t_until):
@@ -328,9 +336,9 @@ def tran(t, vrect, vout, rstn, sg, schedule):
     ratios = []
     for rise in rises:
         fall = min([x for x in falls if x > rise], default=t_end)
-        inside = (t >= rise) & (t < fall) & (vrect > 0)
-        if np.any(inside):
-            ratios.append(float(np.min(vout[inside] / vrect[inside])))
+        lowest = lowest_ratio(t, vrect, vout, rise, fall)
+        if lowest is not None:
+            ratios.append(lowest)
     if ratios:
         fig["vout_min_released_pct"] = 100 * min(ratios)
     judge("vout_90pct", bool(ratios) and min(ratios) >= 0.9)
