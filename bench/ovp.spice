@@ -1,6 +1,6 @@
 * maegate ovp: overvoltage with the load connected
 
-.param amp=2.5 rload=100k
+.param amp=2.5 rload=100k base=1.5
 .include ../ip/maegate.spice
 .include ../ip/rect.spice
 .include ../ip/clamp.spice
@@ -10,8 +10,8 @@
 .include ../ip/lsw.spice
 .include coil.spice
 
-* released through a 1.5 V burst from empty, then amp (2.5 V) from 3.0 to 4.5 us and back to 1.5 V
-vamp amp 0 pwl(0 0 2.3n 1.5 3u 1.5 3.0023u {amp} 4.5u {amp} 4.5023u 1.5)
+* released through a burst at base (1.5 V) from empty, then amp (2.5 V) from 3.0 to 4.5 us and back to base
+vamp amp 0 pwl(0 0 2.3n {base} 3u {base} 3.0023u {amp} 4.5u {amp} 4.5023u {base})
 xcoil cp cn 0 amp coil
 vip cp rfp 0
 vin cn rfn 0

@@ -1,9 +1,9 @@
 maegate design review
 =====================
 
-One row for each finding of the reviews of the plan (R1 to R9 and the two cases of the second review)
-and of the review of the first landed circuit (L1 to L9). Each row gives the case that failed, its
-severity, the fix and the run that covers it, with the result now. Results are from
+One row for each finding of the reviews of the plan (R1 to R9 and the two cases of the second review),
+of the review of the first landed circuit (L1 to L9) and of a later one (O1). Each row gives the case that
+failed, its severity, the fix and the run that covers it, with the result now. Results are from
 ``signoff run signoff/maegate.toml`` in CI, with rect and clamp extracted and the other blocks on their
 schematics, at tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made by
 ``make clamp-iv``, ``make chatter-sweep``, ``make crossings`` and ``make corners MC=40``.
@@ -23,7 +23,7 @@ schematics, at tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/
      - serious
      - The knee is a comparison of VRECT/2 with the clamp's own reference (a Vgs plus a PTAT I R), not a sum of drops (design notes C-5, C-8).
      - make clamp-iv; make crossings; ovp
-     - Knee at 10 uA 1.572 / 1.599 / 1.571 V, 1.543 to 1.621 V at the crossings; ovp 1.835 / 1.868 / 1.796 V. Met.
+     - Knee at 10 uA 1.572 / 1.599 / 1.571 V, 1.543 to 1.621 V at the crossings; ovp from 1.5 V 1.835 / 1.868 / 1.796 V. Met; the overvoltage at a burst's start is not (last row).
    * - R2 reset trusts an invalid VREF
      - During start-up and collapse VREF sags while TAP does not, so the reset releases at 0.55 to 0.65 V.
      - serious
@@ -71,7 +71,7 @@ schematics, at tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/
      - moderate
      - ovp starts released at 1.5 V into 100 kohm and steps to 2.5 V and back (C-4); the clamp has an edge boost (C-8).
      - ovp at every corner; tran's overvoltage
-     - ovp 1.835 / 1.868 / 1.796 V (limit 1.90 V). Met.
+     - ovp from 1.5 V 1.835 / 1.868 / 1.796 V (limit 1.90 V), met. From 1.8 V and from an empty store it is not (last row).
    * - Second review, case 1: RSTN could not follow EN
      - por had no EN port, so RSTN was timed from DEC alone.
      - serious
@@ -138,3 +138,9 @@ schematics, at tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/
      - The pending list is kept true, this table is in doc/design_review.rst, and the headers are cut to one line.
      - signoff/pending, printed by CI
      - Only the model, its rows, its fault, the datasheet and the rows listed as unmet remain open.
+   * - O1 overvoltage where a burst meets the clamp
+     - A 2.5 V burst from empty reaches 2.10 V; a step from 1.8 V, 1.94 V (tt; signoff sim).
+     - serious
+     - None landed: the reference's kick blinds the clamp's local reference (C-13, C-14).
+     - rows ovp_burst, ovp_from_1v8
+     - Pending.

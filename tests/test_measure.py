@@ -229,6 +229,33 @@ class Overvoltage(unittest.TestCase):
             measure.overvoltage(t, v, v, np.zeros_like(t), 2.0e-6, 3.5e-6)
 
 
+class BurstOvervoltage(unittest.TestCase):
+    def record(self, peak_at=0.3e-6, released=True):
+        """A 2.5 V burst from empty: VRECT overshoots to 2.0 V at peak_at and settles at 1.55 V; RSTN follows
+        VOUT once VRECT has passed 0.8 V, if released."""
+        t = record(3e-6, 20e-12)
+        vrect = np.where(t < peak_at, 2.0 * t / peak_at,
+                         1.55 + 0.45 * np.exp(-np.clip(t - peak_at, 0, None) / 0.5e-6))
+        vout = vrect - 0.01
+        rstn = np.where(t > 0.4 * peak_at, vout, 0.0) if released else np.zeros_like(t)
+        return t, vrect, vout, rstn
+
+    def test_highest_output_and_release(self):
+        got = measure.burst_overvoltage(*self.record(), 0.0)
+        self.assertAlmostEqual(got["vout_max_v"], 1.99, places=3)
+        self.assertAlmostEqual(got["vrect_max_v"], 2.0, places=3)
+        self.assertAlmostEqual(got["t_release_us"], 0.12, delta=0.002)
+
+    def test_a_later_peak_reads_the_same(self):
+        early = measure.burst_overvoltage(*self.record(peak_at=0.3e-6), 0.0)["vout_max_v"]
+        late = measure.burst_overvoltage(*self.record(peak_at=1.5e-6), 0.0)["vout_max_v"]
+        self.assertAlmostEqual(early, late, places=3)
+
+    def test_a_burst_that_never_connects_the_load_gives_no_figure(self):
+        with self.assertRaises(measure.Void):
+            measure.burst_overvoltage(*self.record(released=False), 0.0)
+
+
 def tap_record(bump=0.02, tau=0.3e-6, second=0.0, vrect_top=1.2, drift=0.0, end=3e-6):
     """A burst's VRECT and a TAP at 5/8 of it, off by `bump` (relative) decaying with tau from the burst,
     plus a second bump of `second` at 2 us lasting 0.1 us; `drift` adds a slow change of ratio to the end."""

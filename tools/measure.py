@@ -203,6 +203,14 @@ def overvoltage(t, vrect, vout, rstn, t_up, t_down, blocks=100):
             "dip_mv": 1e3 * (before - float(np.min(means))), "vout_before_v": before}
 
 
+def burst_overvoltage(t, vrect, vout, rstn, t_burst):
+    """A burst that starts high from an empty store: highest VOUT and VRECT over the whole run. The load must
+    have been connected, so the reset must release after the burst (as release() reads it)."""
+    seconds, level = release(t, vrect, vout, rstn, t_burst)
+    return {"vout_max_v": float(np.max(vout)), "vrect_max_v": float(np.max(vrect)),
+            "t_release_us": 1e6 * seconds, "vout_release_v": level}
+
+
 def ratio_tracking(t, vrect, tap, t_burst, after=0.5e-6, blocks=100):
     """TAP's ratio to VRECT in a burst (review L4): the largest deviation, in percent, of the cycle-mean
     ratio from its settled value, over the whole cycles from `after` past the burst to the end of the

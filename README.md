@@ -38,7 +38,9 @@ stand on signoff/pending with their cause.
 | release, from an empty store | <= 2 us | 0.300 us | 0.458 us | 0.228 us | met |
 | step_settle, 1.5 to 1.4 V | <= 1 us | 0.062 us | 0.300 us | 0.048 us | met |
 | step_reset | 0 | 0 | 0 | 0 | met |
-| ovp, 2.5 V into 100 kohm | <= 1.90 V | 1.835 V | 1.868 V | 1.796 V | met |
+| ovp, 2.5 V into 100 kohm, step from a store settled at 1.5 V | <= 1.90 V | 1.835 V | 1.868 V | 1.796 V | met |
+| ovp_burst, 2.5 V burst from an empty store, 100 kohm * | <= 1.90 V | 2.103 V | 2.145 V | 2.024 V | pending |
+| ovp_from_1v8, step to 2.5 V from a store settled at 1.8 V * | <= 1.90 V | 1.939 V | 1.968 V | 1.898 V | ff_hot met, tt and ss_cold pending |
 | rst_rise, slow ramp | 0.70 to 1.00 V | 0.879 V | 0.931 V | 0.814 V | met |
 | rst_hyst, slow ramp | 50 to 150 mV | 88.7 mV | 82.3 mV | 99.1 mV | met |
 | rst_rise_mm, 30 samples | 0.70 to 1.00 V over 3 sigma | no figure | no figure | no figure | pending |
@@ -59,6 +61,11 @@ stand on signoff/pending with their cause.
 | tap_tracking, burst (project) | <= 1% | 0.50% | 0.66% | 0.06% | met |
 | slowfall_reset_* (project, one row a corner) | >= 0.763 / 0.822 / 0.687 V | 0.777 V | 0.807 V | 0.707 V | tt and ff_hot met, ss_cold pending |
 | slowfall_vout (project) | >= 90% | 99.10% | 96.75% | 99.60% | met |
+
+\* From `signoff sim signoff/maegate.toml ovp_burst ovp --corner tt,ss_cold,ff_hot` on this commit's circuit,
+the CI run above having no such rows. The specification's overvoltage limit is not met where a burst meets
+the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does a step from 1.8 V
+at tt and ss_cold (design notes C-13; the attempts at a fix in C-14).
 
 The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). The
 slow-ramp figures of all 90 runs lie inside the limits: rising trip 0.788 to 0.956 V and hysteresis 72 to
@@ -128,7 +135,8 @@ extraction through signoff); the sky130A kit under $PDK_ROOT; a Python with the 
 ## Layout of the repository
 
 - ip/: one block a file (rect, clamp, ref, div, por, lsw) and the top, maegate.spice.
-- bench/: plain ngspice decks, one per bench of the architecture, and the coil model.
+- bench/: plain ngspice decks, one per bench of the architecture plus ovp_burst (a 2.5 V burst from an empty
+  store), and the coil model.
 - layout/: the drawn core, core.py (device functions and the run) and one file a cell (rect.py, clamp.py).
 - tools/: the waveform measures of the benches (post scripts) and the generator of the records, with tests in
   tests/.

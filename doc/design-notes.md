@@ -237,6 +237,57 @@ Development runs: the clamp alone, NB from a 50 nA stand-in into one w=1 l=4 uni
   another's via now shares it.
 - The two meanders' select implants were 0.3 um apart (0.38 um needed): the meanders are now 2 um apart.
 
+### C-13. Overvoltage at the start of a 2.5 V burst and on a step from 1.8 V (open, see the pending list)
+- Seen: two rows for the specification's overvoltage limit (VOUT at most 1.90 V at 2.5 V into 100 kohm): ovp_burst,
+  a 2.5 V burst from an empty store (bench/ovp_burst.spice), and ovp_from_1v8, the ovp bench from a store
+  released and settled at 1.8 V. Figures: see the pending list and the README's results. The burst releases
+  the reset at 0.18 to 0.27 us onto a store at about 2 V and stays above 1.90 V for microseconds; the step
+  from 1.8 V passes 1.90 V for 10 to 20 ns after the edge.
+- Cause, burst: the reference's start-up kick lifts NB, which comes back over about a microsecond. Through
+  the clamp's NB mirror `local` follows it up to 1.9 to 2.0 V, near VRECT, and falls back only through the
+  ~1.4 Mohm chain, so the pair holds the shunt gate low and the knee stands above 2 V for about 1.5 us.
+- Cause, step: the pair's tail is tens of nA and the edge boost (eight copies through the enable switch into
+  a w=1 l=0.5 pull-up) carries too little of xcb's current, so the gate rises too slowly for the first
+  10 to 20 ns of the edge.
+- Not fixed yet: the attempts are in C-14. The circuit is unchanged.
+
+### C-14. Attempts at C-13 (none landed)
+Figures are the highest VOUT of ovp_burst and of the step from 1.8 V. "Dev" runs put a schematic clamp
+into the decks of a `signoff run signoff/maegate.toml` folder (rect extracted), at tt unless named.
+1. A copy of VREF into the chain in place of the NB mirror (1:2 mirror): the knee rose with the copy's I R
+   (x1.85); with seven chain units it came back to 1.581 / 1.605 / 1.579 V at 10 uA (tt / ss_cold / ff_hot).
+   Without the MIM on the copy's mirror, `local` rode the edges (+80 mV on the step).
+2. A start-up path (the shunt gate one PMOS diode under VRECT, pulled down through ~0.28 Mohm) while NB
+   settles, with the tail gated by REFOK: the burst met; the step gave 1.87 / 1.75 / 1.86 V.
+3. Sixteen boost copies, xcb 14 x 14 um and the pull-up at w=2 l=0.25: the step at 1.799 V tt and 1.839 V
+   ff_hot; a 600 fF Cc made it worse.
+4. The start path ended by a buffered REFOK: at ff_hot REFOK came before `local` had settled, 2.014 V on
+   the burst. Ended by a timer discharged from NB: NB's kick emptied it at once. The copy of 1 taken from the
+   reference's own mirror: it followed the kick, 2.09 V on the burst.
+5. A timer discharged by a VREF unit after REFOK ("young") with the VREF copy of 1: met on the schematic,
+   1.95 to 2.00 V on the step extracted: the copy rode the store's ripple and steps, and the drawn chain of
+   22 segments had ~20% more resistance than seven schematic units (knee +90 mV).
+6. The NB mirror kept, with the timer of 5 shorting the chain onto its diode, the start path of 2 and the
+   boost of 3, drawn (DRC and LVS clean, 9300 um2). `signoff run signoff/maegate.toml`, stopped after its
+   benches, figures read with tools/post.py from its raw files: ovp_burst 1.616 / 1.694 V (tt / ss_cold),
+   the step from 1.8 V 1.869 V at tt, ovp from 1.5 V 1.766 / 1.785 / 1.737 V, and iq 1.950 uA; but
+   clamp_share 1.51% at tt, 1.67% at ff_hot and no figure at ss_cold (limit 1%). Two causes: the w=2 l=0.25
+   pull-up's drain-induced leakage at ~1.4 V of Vsd lowered the knee (`signoff sim bench/sweeps.toml
+   clamp_iv --corner tt`, schematic: 10 uA at 1.531 V against 1.572 V before); and in clamp_share's start
+   (store precharged, every other node at 0) REFOK rises within 20 ns, so the timer never fills and the
+   start path is never on, while the mirror's MIM starts the clamp's mirror gate at VRECT: `local` rises
+   over 1 to 2 us, the pair acts on it with the tail on and holds the gate up (0.1 to 1 mA), and the gate
+   then comes down at tens of nA.
+7. 6 with the tail switch in series with one gated by `local` and the pull-up at w=2 l=0.5 (dev runs,
+   tt / ss_cold / ff_hot): knee at 10 uA 1.562 / 1.584 / 1.558 V (clamp_iv, schematic), ovp_burst 1.574 /
+   1.683 / 1.693 V, the step from 1.8 V 1.792 / 1.731 / 1.851 V, but clamp_share 0.82% / no figure / 0.87%.
+   Started from an empty store instead, clamp_share reads 184% at tt: while young the start path holds the
+   store at 1.35 V (1.18 V at ff_hot, 600 uA), and that plateau is steady.
+- What the attempts show: a start path referenced to device thresholds spreads by about 0.4 V over the
+  corners, so while it acts it clamps inside the operating range at 1.8 V; it can only act while the
+  reference settles, and ending it cleanly needs a timer that both starts full in every start and leaves
+  `local` settled. The netlists of 6 and 7 are kept on the branch attempt/clamp-start-path.
+
 ## lsw
 
 ### L-1. A plain pull-up on the switch gate opens in 36 ns at 1.0 V ss_cold but 4.5 ns at 1.8 V ff_hot
