@@ -21,6 +21,17 @@ and the clamp are drawn (layout/) and judged extracted.
                                        +------------------------------------------ VSS ----------> VSS
 ```
 
+## Pins
+
+| Pin | Function |
+|---|---|
+| RFP, RFN | differential RF input from the coil, 433.92 MHz; 0.9 to 1.8 V operating amplitude |
+| VRECT | the store (32 pF MIM inside): the rectifier's output, held by the clamp; supplies the reference, the reset detector and EN's logic |
+| VOUT | the switched supply of the load, VRECT through the PMOS switch once the reset decision is released |
+| RSTN | power-on reset, active low, driven from VOUT; rises 61 to 114 ns after the switch closes (row en_high_fresh_reset) |
+| EN | load enable, a CMOS input in the VRECT domain; high lets the switch close once the reset decision is released, low holds the switch open and RSTN low; tie it to VRECT or drive it from logic supplied by VRECT, never from VOUT |
+| VSS | ground and substrate |
+
 ## Results
 
 Figures are from `signoff run signoff/maegate.toml` in CI (a clean clone of commit 6eec4f8), with rect and clamp
@@ -67,21 +78,24 @@ the CI run above having no such rows. The specification's overvoltage limit is n
 the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does a step from 1.8 V
 at tt and ss_cold (design notes C-13; the attempts at a fix in C-14).
 
-The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). The
-slow-ramp figures of all 90 runs lie inside the limits: rising trip 0.788 to 0.956 V and hysteresis 72 to
-106 mV over 3 sigma, VREF's error at the decisions at most 3.6%.
+The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). On the
+slow ramp of all 90 runs the thresholds that rst reads, the first release and the first assertion, lie inside
+the limits: rising trip 0.788 to 0.956 V and hysteresis 72 to 106 mV over 3 sigma, VREF's error at those
+decisions at most 3.6%. rst reads only the first crossing of each edge, so the slow falling trip is not shown
+free of a second release under mismatch.
 
 The reset thresholds depend on the ramp (`signoff sim signoff/maegate.toml rst --corner X`):
 
 | Ramp of VRECT | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | slow (0 to 1.2 V in 40 ms), rising / falling | 0.879 / 0.790 V | 0.931 / 0.849 V | 0.814 / 0.715 V |
-| 1 V/us, the pace of a burst, rising / falling | 1.003 / 0.935 V | 1.083 / 0.956 V | 0.906 / 0.990 V |
+| 1 V/us, the pace of a burst, decision DEC rising / falling | 1.003 / 0.935 V | 1.083 / 0.956 V | 0.906 / 0.990 V |
 
-On a 1 V/us rise the comparator's delay adds 80 to 150 mV, so a burst releases at up to 1.08 V (ss_cold); the
-specification's window applies to the slow ramp. On a fast fall the brown-out path (a lag detector and a level
-pair near 0.95 V) asserts before the comparator, so the falling threshold at 1 V/us lies above the slow one,
-and at ff_hot even above the rising one.
+rst reads the internal decision DEC, not RSTN. On a 1 V/us rise the comparator's delay adds 80 to 150 mV to
+DEC's release; RSTN is released later than the table shows, by its own delay after the switch closes (Pins),
+0.06 to 0.11 V of VRECT at this pace. The specification's window applies to the slow ramp. On a fast fall the
+brown-out path (a lag detector and a level pair near 0.95 V) asserts before the comparator, so the falling
+threshold at 1 V/us lies above the slow one, and at ff_hot even above the rising one.
 
 `make tran-typ` runs the whole circuit at tt in about 7 minutes on one core. In CI, with every bench at
 three corners, the longest bench is slowfall (20 us of RF, about 16 minutes a corner on the extracted core).
