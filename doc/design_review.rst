@@ -1,12 +1,12 @@
 maegate design review
 =====================
 
-One row for each finding of the reviews of the plan (R1 to R9 and the two cases of the second review),
-of the review of the first landed circuit (L1 to L9) and of a later one (O1). Each row gives the case that
-failed, its severity, the fix and the run that covers it, with the result now. Results are from
-``signoff run signoff/maegate.toml`` in CI, with rect and clamp extracted and the other blocks on their
-schematics, at tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made by
-``make clamp-iv``, ``make chatter-sweep``, ``make crossings`` and ``make corners MC=40``.
+One row for each finding of the reviews of the plan (R1 to R9 and the two cases of the second review), of
+the review of the first landed circuit (L1 to L9) and of later ones (O1, O2). Each row gives the case that
+failed, its severity, the fix and the run that covers it, with the result now. Results are from ``signoff
+run signoff/maegate.toml`` in CI, with rect and clamp extracted and the other blocks on their schematics, at
+tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made by ``make clamp-iv``,
+``make chatter-sweep``, ``make crossings`` and ``make corners MC=40``.
 
 .. list-table::
    :header-rows: 1
@@ -143,4 +143,10 @@ schematics, at tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/
      - serious
      - None landed: the reference's kick blinds the clamp's local reference (C-13, C-14).
      - rows ovp_burst, ovp_from_1v8
+     - Pending.
+   * - O2 false release at 1.0 to 1.3 V
+     - Bursts from empty at 1.1 to 1.2 V release the reset and take it back (tt, ss_cold; signoff sim).
+     - serious
+     - None landed: VREF is low at REFOK's rise and the sag fires the brown-out (P-14).
+     - row burst_low_refalls
      - Pending.

@@ -256,6 +256,29 @@ class BurstOvervoltage(unittest.TestCase):
             measure.burst_overvoltage(*self.record(released=False), 0.0)
 
 
+class ResetRefalls(unittest.TestCase):
+    def record(self, windows):
+        """VOUT at 0.9 V from 0.2 us; RSTN follows VOUT inside each (start, end) window and is low elsewhere."""
+        t = record(3e-6, 1e-9)
+        vout = np.where(t > 0.2e-6, 0.9, 0.0)
+        high = np.zeros_like(t, dtype=bool)
+        for start, end in windows:
+            high |= (t >= start) & (t < end)
+        return t, vout, np.where(high, vout, 0.0)
+
+    def test_a_reset_that_stays_asserted_has_no_fall(self):
+        got = measure.reset_refalls(*self.record([]))
+        self.assertEqual((got["rstn_rises"], got["rstn_refalls"]), (0, 0))
+
+    def test_one_release_that_holds_has_no_fall(self):
+        got = measure.reset_refalls(*self.record([(0.5e-6, 3.1e-6)]))
+        self.assertEqual((got["rstn_rises"], got["rstn_refalls"]), (1, 0))
+
+    def test_a_release_taken_back_counts_each_fall(self):
+        got = measure.reset_refalls(*self.record([(0.5e-6, 0.7e-6), (1.3e-6, 1.5e-6), (2.0e-6, 3.1e-6)]))
+        self.assertEqual((got["rstn_rises"], got["rstn_refalls"]), (3, 2))
+
+
 def tap_record(bump=0.02, tau=0.3e-6, second=0.0, vrect_top=1.2, drift=0.0, end=3e-6):
     """A burst's VRECT and a TAP at 5/8 of it, off by `bump` (relative) decaying with tau from the burst,
     plus a second bump of `second` at 2 us lasting 0.1 us; `drift` adds a slow change of ratio to the end."""

@@ -211,6 +211,14 @@ def burst_overvoltage(t, vrect, vout, rstn, t_burst):
             "t_release_us": 1e6 * seconds, "vout_release_v": level}
 
 
+def reset_refalls(t, vout, rstn):
+    """A burst near the reset thresholds (1.0 to 1.3 V): RSTN may stay low, or rise once and stay high; every
+    fall after its first rise is a false release. Returns the count of rises and of falls after the first rise."""
+    rises, falls = rstn_edges(t, rstn, vout)
+    after = [x for x in falls if rises and x > rises[0]]
+    return {"rstn_rises": len(rises), "rstn_refalls": len(after)}
+
+
 def ratio_tracking(t, vrect, tap, t_burst, after=0.5e-6, blocks=100):
     """TAP's ratio to VRECT in a burst (review L4): the largest deviation, in percent, of the cycle-mean
     ratio from its settled value, over the whole cycles from `after` past the burst to the end of the

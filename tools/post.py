@@ -2,8 +2,8 @@
 
     python tools/post.py BENCH [RAW]
 
-BENCH is steady, burst, step, ovp, ovp_burst, slowfall, tran, clamp_share, clamp_step or chatter; RAW defaults to
-$SIGNOFF_DIR/BENCH.raw. Figures go to standard output as 'name = number'. A run that can't give its figures
+BENCH is steady, burst, burst_low, step, ovp, ovp_burst, slowfall, tran, clamp_share, clamp_step or chatter;
+RAW defaults to $SIGNOFF_DIR/BENCH.raw. Figures go to standard output as 'name = number'. A run that can't give its figures
 (measure.Void) or a file that can't be read (raw.RawError) prints the reason to standard error and exits with
 1, so that no figure stands for it.
 
@@ -60,6 +60,8 @@ def figures(bench, plot):
         tap, = need(plot, "v(xdut.tap)")
         return {"t_release_us": 1e6 * seconds, "vout_release_v": level,
                 **measure.ratio_tracking(t, vrect, tap, envelope[0][0])}
+    if bench == "burst_low":
+        return measure.reset_refalls(t, vout, rstn)
     if bench == "ovp_burst":
         return measure.burst_overvoltage(t, vrect, vout, rstn, envelope[0][0])
     if bench == "step":
@@ -96,7 +98,8 @@ def figures(bench, plot):
         found, missed = measure.tran(t, vrect, vout, rstn, sg, schedule)
         print("missed conditions: " + (", ".join(missed) if missed else "none"))
         return found
-    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, step, ovp, ovp_burst, slowfall, tran, "
+    raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, burst_low, step, ovp, ovp_burst, "
+                     "slowfall, tran, "
                      "clamp_share, clamp_step, chatter")
 
 

@@ -69,14 +69,18 @@ stand on signoff/pending with their cause.
 | clamp_ring, 2.0 to 2.5 V step (project) | <= 10 mV | 7.96 mV | 6.78 mV | 5.93 mV | met |
 | rst_vref_err (project) | <= 5% | 3.03% | 2.82% | 2.56% | met |
 | rst_vref_err_mm, 30 samples (project) | <= 5% | no figure | no figure | no figure | pending |
+| burst_low_refalls, RSTN falls after its first rise, 1.0 to 1.3 V bursts from empty * (project) | 0 | 1 | 1 | 0 | pending |
 | tap_tracking, burst (project) | <= 1% | 0.50% | 0.66% | 0.06% | met |
 | slowfall_reset_* (project, one row a corner) | >= 0.763 / 0.822 / 0.687 V | 0.777 V | 0.807 V | 0.707 V | tt and ff_hot met, ss_cold pending |
 | slowfall_vout (project) | >= 90% | 99.10% | 96.75% | 99.60% | met |
 
-\* From `signoff sim signoff/maegate.toml ovp_burst ovp --corner tt,ss_cold,ff_hot` on this commit's circuit,
-the CI run above having no such rows. The specification's overvoltage limit is not met where a burst meets
-the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does a step from 1.8 V
-at tt and ss_cold (design notes C-13; the attempts at a fix in C-14).
+\* ovp_burst and ovp_from_1v8 from `signoff sim signoff/maegate.toml ovp_burst ovp --corner tt,ss_cold,ff_hot`
+on this commit's circuit, the CI run above having no such rows. The specification's overvoltage limit is not
+met where a burst meets the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does
+a step from 1.8 V at tt and ss_cold (design notes C-13; the attempts at a fix in C-14). burst_low_refalls
+(`signoff sim signoff/maegate.toml burst_low`), the worst of the four amplitudes: a burst from an empty store
+at 1.1 or 1.2 V releases the reset and takes it back at tt (1.1 and 1.2 V) and at ss_cold (1.2 V) (design notes
+P-14).
 
 The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). On the
 slow ramp of all 90 runs the thresholds that rst reads, the first release and the first assertion, lie inside

@@ -436,6 +436,30 @@ Development runs: div and por with stand-ins (VREF 0.425 V from a source, NB fro
   reference's start. Whether the release comes from the start-up or from the hold alone has not been run yet; a
   release during start-up would be the L2 hazard again and must be closed at the reference, not in the bench.
 
+### P-14. A burst near the thresholds from an empty store releases the reset and takes it back (open, see the pending list)
+- Seen: `signoff sim signoff/maegate.toml burst_low --corner tt,ss_cold,ff_hot` (bursts from an empty store at
+  1.0, 1.1, 1.2 and 1.3 V into 10 kohm, rect and clamp extracted): RSTN rose and fell again at tt 1.1 V and 1.2
+  V (rising once more at 1.2 V) and at ss_cold 1.2 V; every other case rose once or not at all.
+- Cause 1: the comparator powers up released, and only REFOK holds the decision. When REFOK rose (0.7 us at tt
+  1.1 V), VREF was still 9% under its settled value, so DEC was released against the falling trip and a low
+  VREF, at 0.79 V of VRECT, under the rising trip.
+- Cause 2: the store peaks about 0.2 us into such a burst and sags by 50 to 80 mV as the draw settles. The lag
+  detector (four copies against two units) reads the sag as a fall, and with VRECT under the level pair's ~0.95
+  V the brown-out path asserts.
+- Attempt 1 (development runs, the por netlist swapped into those decks): the steering reads asserted until
+  REFOK has risen (asserted = nand(out, REFOK)), and the lag detector has one copy against two units (its trip
+  up by nVt ln 4). The steering alone still failed in all three cases; with the lag change tt 1.2 V and ss_cold
+  1.2 V rose once and held; tt 1.1 V still rose and fell, released at VREF's rise as before.
+- Attempt 2: as 1, with REFOK reaching the steering and the decision through a wait of about 0.25 us (an RC
+  after a buffer). Driving the RC from REFOK itself held REFOK low for microseconds (its pull-up is a mirror
+  copy, F-1), so nothing released at 1.3 V; with the buffer, tt 1.2 and 1.3 V, ss_cold 1.2 and 1.3 V and ff_hot
+  1.0, 1.1 and 1.3 V rose once or not at all, but at tt 1.1 V DEC was still released at 1.25 us, when the wait
+  ended, and RSTN fell at 2.80 us. At the rise TAP stood 24 mV under VREF with the steering on, where the rising
+  trip asks 25 mV over: at VRECT 0.78 V the comparator's PMOS mirror has only 0.17 V of Vsg and its output reads
+  released. The fix needs the comparator's headroom at the bottom of the range, not yet done; the benches that
+  must still hold (tran, slowfall, rst over mismatch, iq) were not run on these attempts, and nothing here is
+  landed (the netlist of 2 is on the branch attempt/por-wait).
+
 ## ref
 
 Development runs: the reference alone, NB loaded with eight unit sinks, VREF with one gate.
