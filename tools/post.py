@@ -3,9 +3,9 @@
     python tools/post.py BENCH [RAW]
 
 BENCH is steady, burst, burst_low, step, ovp, ovp_burst, slowfall, tran, clamp_share, clamp_step or chatter;
-RAW defaults to $SIGNOFF_DIR/BENCH.raw. Figures go to standard output as 'name = number'. A run that can't give its figures
-(measure.Void) or a file that can't be read (raw.RawError) prints the reason to standard error and exits with
-1, so that no figure stands for it.
+RAW defaults to $SIGNOFF_DIR/BENCH.raw. Figures go to standard output as 'name = number'. A run that can't
+give its figures (measure.Void) or a file that can't be read (raw.RawError) prints the reason to standard
+error and exits with 1, so that no figure stands for it.
 
 The events (burst, steps, EN) are read from the stimulus that the deck recorded: the coil's envelope node
 v(amp) and the EN driver's input v(enb). The tran sequence is checked against TRAN_LEVELS, so a deck and
@@ -99,8 +99,7 @@ def figures(bench, plot):
         print("missed conditions: " + (", ".join(missed) if missed else "none"))
         return found
     raise SystemExit(f"post.py: no bench {bench!r}; it knows steady, burst, burst_low, step, ovp, ovp_burst, "
-                     "slowfall, tran, "
-                     "clamp_share, clamp_step, chatter")
+                     "slowfall, tran, clamp_share, clamp_step, chatter")
 
 
 def main(argv):

@@ -75,12 +75,13 @@ stand on signoff/pending with their cause.
 | slowfall_vout (project) | >= 90% | 99.10% | 96.75% | 99.60% | met |
 
 \* ovp_burst and ovp_from_1v8 from `signoff sim signoff/maegate.toml ovp_burst ovp --corner tt,ss_cold,ff_hot`
-on this commit's circuit, the CI run above having no such rows. The specification's overvoltage limit is not
-met where a burst meets the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does
-a step from 1.8 V at tt and ss_cold (design notes C-13; the attempts at a fix in C-14). burst_low_refalls
-(`signoff sim signoff/maegate.toml burst_low`), the worst of the four amplitudes: a burst from an empty store
-at 1.1 or 1.2 V releases the reset and takes it back at tt (1.1 and 1.2 V) and at ss_cold (1.2 V) (design notes
-P-14).
+(rect and clamp extracted, the other blocks schematic) on this commit's circuit; CI's `signoff run
+signoff/maegate.toml` of commit c59921e gave the same figures. The specification's overvoltage limit is not met
+where a burst meets the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does a
+step from 1.8 V at tt and ss_cold (design notes C-13; the attempts at a fix in C-14). burst_low_refalls
+(`signoff sim signoff/maegate.toml burst_low`, extracted as above), the worst of the four amplitudes: a burst
+from an empty store at 1.1 or 1.2 V releases the reset and takes it back at tt (1.1 and 1.2 V) and at ss_cold
+(1.2 V) (design notes P-14).
 
 The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). On the
 slow ramp of all 90 runs the thresholds that rst reads, the first release and the first assertion, lie inside
@@ -154,7 +155,7 @@ extraction through signoff); the sky130A kit under $PDK_ROOT; a Python with the 
 
 - ip/: one block a file (rect, clamp, ref, div, por, lsw) and the top, maegate.spice.
 - bench/: plain ngspice decks, one per bench of the architecture plus ovp_burst (a 2.5 V burst from an empty
-  store), and the coil model.
+  store) and burst_low (a 1.0 to 1.3 V burst from an empty store), and the coil model.
 - layout/: the drawn core, core.py (device functions and the run) and one file a cell (rect.py, clamp.py).
 - tools/: the waveform measures of the benches (post scripts) and the generator of the records, with tests in
   tests/.
