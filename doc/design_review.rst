@@ -23,13 +23,13 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - serious
      - The knee is a comparison of VRECT/2 with the clamp's own reference (a Vgs plus a PTAT I R), not a sum of drops (design notes C-5, C-8).
      - make clamp-iv; make crossings; ovp
-     - Knee at 10 uA 1.572 / 1.599 / 1.571 V, 1.543 to 1.621 V at the crossings; ovp from 1.5 V 1.835 / 1.868 / 1.796 V. Met; the overvoltage at a burst's start is not (last row).
+     - Knee at 10 uA 1.572 / 1.599 / 1.571 V, 1.543 to 1.621 V at the crossings; ovp from 1.5 V 1.834 / 1.867 / 1.795 V. Met; the overvoltage at a burst's start is not (last row).
    * - R2 reset trusts an invalid VREF
      - During start-up and collapse VREF sags while TAP does not, so the reset releases at 0.55 to 0.65 V.
      - serious
      - VREF is the core's own NMOS Vgs, valid below every falling trip; REFOK gates the release (F-5).
      - rst at every corner, rows rst_vref_err and rst_vref_err_mm; make corners MC=40
-     - VREF within 3.03 / 2.82 / 2.56% of settled at every decision. One ff_hot sample of 30 gave no fast-ramp release (pending).
+     - VREF within 3.51 / 3.57 / 3.72% of settled at every decision. One ff_hot sample of 30 gave no fast-ramp release (pending).
    * - R3 brown-out faster than the detector
      - RF off into 10 kohm empties the store in ~0.3 us, faster than a 0.5 us comparator.
      - serious
@@ -53,7 +53,7 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - serious
      - The pins get a DC level with no RF and the feed gates are AC-coupled with a bleed (R-3).
      - iq from the latched state
-     - 1.908 uA at tt (limit 2 uA). Met.
+     - 1.891 uA at tt (limit 2 uA). Met.
    * - R7 steady and burst measure before release
      - steady could read an unreleased plateau, burst a near-zero release time.
      - moderate
@@ -71,7 +71,7 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - moderate
      - ovp starts released at 1.5 V into 100 kohm and steps to 2.5 V and back (C-4); the clamp has an edge boost (C-8).
      - ovp at every corner; tran's overvoltage
-     - ovp from 1.5 V 1.835 / 1.868 / 1.796 V (limit 1.90 V), met. From 1.8 V and from an empty store it is not (last row).
+     - ovp from 1.5 V 1.834 / 1.867 / 1.795 V (limit 1.90 V), met. From 1.8 V and from an empty store it is not (last row).
    * - Second review, case 1: RSTN could not follow EN
      - por had no EN port, so RSTN was timed from DEC alone.
      - serious
@@ -83,7 +83,7 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - moderate
      - tran adds a second 1.5 V burst from the state the earlier one left.
      - row second_burst_release
-     - 0.178 / 0.400 / 0.145 us. Met.
+     - 0.181 / 0.407 / 0.164 us. Met.
    * - L1 gate network not the specified one
      - The pass gates were coupled from the opposite pin, with no capacitor to VSS.
      - serious
@@ -107,7 +107,7 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - serious
      - A resistive 5/8 ladder carrying ~120 nA at 0.8 V ss_cold, with a matched capacitive split (P-10). The specification names a MOS divider; a diode stack cannot carry 10 nA there within the quiescent row.
      - burst at every corner (row tap_tracking); rst's 1 V/us ramp
-     - TAP/VRECT within 0.50 / 0.66 / 0.06% from 0.5 us. Met.
+     - TAP/VRECT within 0.91 / 0.94 / 0.58% from 0.5 us. Met.
    * - L5 detector grown past the specified block
      - 128 MOS, four RC timers, a REFOK hold, an equaliser and a latch.
      - serious
@@ -131,7 +131,7 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - minor
      - NB from the reference in the bench; a 2.0 to 2.5 V step with RF (clamp_step).
      - clamp_loop and clamp_step at every corner
-     - Phase margin 104 deg; ring 7.96 / 6.78 / 5.93 mV (limit 10 mV). Met.
+     - Phase margin 104 deg; ring 8.16 / 6.82 / 6.40 mV (limit 10 mV). Met.
    * - L9 pending list and documents
      - The pending list lacked the unbuilt targets, the table was in the wrong file, and the headers summarised their ports.
      - minor
@@ -147,6 +147,6 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
    * - O2 false release at 1.0 to 1.3 V
      - Bursts from empty at 1.1 to 1.2 V release the reset and take it back (tt, ss_cold; signoff sim).
      - serious
-     - None landed: VREF is low at REFOK's rise and the sag fires the brown-out (P-14).
+     - The comparator is held asserted until a wait after REFOK; the lag detector's trip is raised (P-14).
      - row burst_low_refalls
-     - Pending.
+     - 0 falls in all twelve cases. Met.

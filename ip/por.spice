@@ -31,6 +31,12 @@ xmsw steer asserted tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmla n2 n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmlb n1 n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
+* held in its asserted state (n1 up, out down) until refready, so that every release is a decision
+* against the rising trip. Starved of NB near the bottom of the range (NB still half-way 1 us into a
+* 1.1 V burst), n1 slews at ~20 mV/us and kept the released state it powers up in, while VREF > TAP
+xmpre n1  refready VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpro out refwb    VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ---- comparator, stage 2: n1 against n2
 xm8 n8  n2 VRECT VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm9 out n1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -58,12 +64,10 @@ xmg5 bias bias VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd
 xmg6 bias bias VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmg7 bias bias VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcg bias VRECT sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* four copies from delayed against two units: lag rises once delayed stands ~70 mV above VRECT,
-* a fall faster than ~0.15 V/us
+* one copy from delayed against two units (each diode above carries an eighth): lag rises once delayed
+* stands ~120 mV above VRECT, a fall faster than ~0.25 V/us; four copies (~70 mV) fired on the 50 to 80 mV
+* sag of the store after the peak of a burst near 1.2 V
 xml0 lag bias delayed delayed sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml1 lag bias delayed delayed sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2 lag bias delayed delayed sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml3 lag bias delayed delayed sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmln0 lag NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmln1 lag NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * steady = not lag, skewed low so a slowly rising lag trips it early; falling = not steady
@@ -125,13 +129,30 @@ xmbo out brown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmbd DEC  brown VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbr RSTN brown VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- decision: held = nand(out, REFOK, brownb); decision = not held
+* ---- REFOK's wait: refready rises ~0.25 us after REFOK, by when VREF has come within a few % of its
+* value; emptied in ~1 ns whenever REFOK falls, so every rise gives a fresh wait. REFOK itself only drives a
+* gate: its pull-up is a mirror copy of ~0.1 uA
+xw0p refokb REFOK VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xw0n refokb REFOK VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1p refbuf refokb VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xw1n refbuf refokb VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwr refbuf refdel VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xwc refdel VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xwd refdel refokb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xw2p refwb refdel VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xw2n refwb refdel VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3p refready refwb VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xw3n refready refwb VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- decision: held = nand(out, REFOK, refready, brownb); decision = not held
 xd1pa held out    VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd1pb held REFOK  VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd1pc held brownb VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd1pd held refready VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd1na held   out    hstack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1nb hstack REFOK  hlow   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1nc hlow   brownb VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1nc hlow   brownb hwait  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1nd hwait  refready VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2p decision held VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2n decision held VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * DEC two gates after held, so RSTN (from held directly) always falls first

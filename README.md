@@ -34,7 +34,7 @@ and the clamp are drawn (layout/) and judged extracted.
 
 ## Results
 
-Figures are from `signoff run signoff/maegate.toml` in CI (a clean clone of commit 6eec4f8), with rect and clamp
+Figures are from `signoff run signoff/maegate.toml` on this commit's circuit, with rect and clamp
 extracted (their drawn netlists, capacitance only) and ref, div, por and lsw on their schematics. The
 per-bench tables of every corner are in doc/records/corners.md (`make corners MC=40`); that record judges
 every row at all three corners, also those that the sign-off applies at one corner only (iq at tt, each
@@ -46,61 +46,59 @@ stand on signoff/pending with their cause.
 | vcr, 1.5 V into 10 kohm | >= 75% | 82.08% | 82.05% | 80.84% | met |
 | pce, 1.5 V into 10 kohm | >= 40% | 70.83% | 74.48% | 62.48% | met |
 | pce_50 (stretch, tt) | >= 50% | 70.83% | - | - | met |
-| release, from an empty store | <= 2 us | 0.300 us | 0.458 us | 0.228 us | met |
-| step_settle, 1.5 to 1.4 V | <= 1 us | 0.062 us | 0.300 us | 0.048 us | met |
+| release, from an empty store | <= 2 us | 0.578 us | 0.783 us | 0.457 us | met |
+| step_settle, 1.5 to 1.4 V | <= 1 us | 0.062 us | 0.297 us | 0.048 us | met |
 | step_reset | 0 | 0 | 0 | 0 | met |
-| ovp, 2.5 V into 100 kohm, step from a store settled at 1.5 V | <= 1.90 V | 1.835 V | 1.868 V | 1.796 V | met |
+| ovp, 2.5 V into 100 kohm, step from a store settled at 1.5 V | <= 1.90 V | 1.834 V | 1.867 V | 1.795 V | met |
 | ovp_burst, 2.5 V burst from an empty store, 100 kohm * | <= 1.90 V | 2.103 V | 2.145 V | 2.024 V | pending |
-| ovp_from_1v8, step to 2.5 V from a store settled at 1.8 V * | <= 1.90 V | 1.939 V | 1.968 V | 1.898 V | ff_hot met, tt and ss_cold pending |
+| ovp_from_1v8, step to 2.5 V from a store settled at 1.8 V * | <= 1.90 V | 1.937 V | 1.966 V | 1.897 V | ff_hot met, tt and ss_cold pending |
 | rst_rise, slow ramp | 0.70 to 1.00 V | 0.879 V | 0.931 V | 0.814 V | met |
-| rst_hyst, slow ramp | 50 to 150 mV | 88.7 mV | 82.3 mV | 99.1 mV | met |
+| rst_hyst, slow ramp | 50 to 150 mV | 88.8 mV | 82.0 mV | 98.9 mV | met |
 | rst_rise_mm, 30 samples | 0.70 to 1.00 V over 3 sigma | no figure | no figure | no figure | pending |
 | rst_hyst_mm, 30 samples | 50 to 150 mV over 3 sigma | no figure | no figure | no figure | pending |
-| iq, 1.2 V, no RF (tt) | <= 2 uA | 1.908 uA | - | - | met |
+| iq, 1.2 V, no RF (tt) | <= 2 uA | 1.891 uA | - | - | met |
 | function_tt, function (tran) | 0 misses | 0 | 0 | 0 | met |
-| ref_start | <= 2 us | 0.396 us | 0.562 us | 0.212 us | met |
-| ref_start_1us (stretch) | <= 1 us | 0.396 us | 0.562 us | 0.212 us | met |
+| ref_start | <= 2 us | 0.369 us | 0.558 us | 0.208 us | met |
+| ref_start_1us (stretch) | <= 1 us | 0.369 us | 0.558 us | 0.208 us | met |
 | clamp_pm | >= 45 deg | 104.2 deg | 104.1 deg | 104.5 deg | met |
 | model | <= 30 mV | - | - | - | pending (not built) |
 | en_low_reset_first (project) | >= 0 ns | 9.5 ns | 9.7 ns | 9.2 ns | met |
 | en_high_fresh_reset (project) | >= 50 ns | 78.4 ns | 113.7 ns | 60.7 ns | met |
-| second_burst_release (project) | <= 2 us | 0.178 us | 0.400 us | 0.145 us | met |
+| second_burst_release (project) | <= 2 us | 0.181 us | 0.407 us | 0.164 us | met |
 | clamp_share, 1.8 V into 10 kohm (project) | <= 1% | 0.22% | 0.11% | 0.49% | met |
-| clamp_ring, 2.0 to 2.5 V step (project) | <= 10 mV | 7.96 mV | 6.78 mV | 5.93 mV | met |
-| rst_vref_err (project) | <= 5% | 3.03% | 2.82% | 2.56% | met |
+| clamp_ring, 2.0 to 2.5 V step (project) | <= 10 mV | 8.16 mV | 6.82 mV | 6.40 mV | met |
+| rst_vref_err (project) | <= 5% | 3.51% | 3.57% | 3.72% | met |
 | rst_vref_err_mm, 30 samples (project) | <= 5% | no figure | no figure | no figure | pending |
-| burst_low_refalls, RSTN falls after its first rise, 1.0 to 1.3 V bursts from empty * (project) | 0 | 1 | 1 | 0 | pending |
-| tap_tracking, burst (project) | <= 1% | 0.50% | 0.66% | 0.06% | met |
+| burst_low_refalls, RSTN falls after its first rise, 1.0 to 1.3 V bursts from empty (project) | 0 | 0 | 0 | 0 | met |
+| tap_tracking, burst (project) | <= 1% | 0.91% | 0.94% | 0.58% | met |
 | slowfall_reset_* (project, one row a corner) | >= 0.763 / 0.822 / 0.687 V | 0.777 V | 0.807 V | 0.707 V | tt and ff_hot met, ss_cold pending |
-| slowfall_vout (project) | >= 90% | 99.10% | 96.75% | 99.60% | met |
+| slowfall_vout (project) | >= 90% | 99.10% | 96.76% | 99.60% | met |
 
-\* ovp_burst and ovp_from_1v8 from `signoff sim signoff/maegate.toml ovp_burst ovp --corner tt,ss_cold,ff_hot`
-(rect and clamp extracted, the other blocks schematic) on this commit's circuit; CI's `signoff run
-signoff/maegate.toml` of commit c59921e gave the same figures. The specification's overvoltage limit is not met
-where a burst meets the clamp: a 2.5 V burst from an empty store passes 1.90 V at every corner, and so does a
-step from 1.8 V at tt and ss_cold (design notes C-13; the attempts at a fix in C-14). burst_low_refalls
-(`signoff sim signoff/maegate.toml burst_low`, extracted as above), the worst of the four amplitudes: a burst
-from an empty store at 1.1 or 1.2 V releases the reset and takes it back at tt (1.1 and 1.2 V) and at ss_cold
-(1.2 V) (design notes P-14).
+\* ovp_burst and ovp_from_1v8 judge the specification's overvoltage limit on two more cases, a 2.5 V burst from
+an empty store (bench/ovp_burst.spice) and the ovp bench from 1.8 V; one of them alone runs as `signoff sim
+signoff/maegate.toml ovp_burst --corner tt`. The limit is not met where a burst meets the clamp: a 2.5 V burst from an empty store
+passes 1.90 V at every corner, and so does a step from 1.8 V at tt and ss_cold (design notes C-13; the attempts
+at a fix in C-14). burst_low_refalls is the worst of four amplitudes (1.0, 1.1, 1.2 and 1.3 V): no burst from an
+empty store releases the reset and takes it back (design notes P-14).
 
 The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). On the
 slow ramp of all 90 runs the thresholds that rst reads, the first release and the first assertion, lie inside
-the limits: rising trip 0.788 to 0.956 V and hysteresis 72 to 106 mV over 3 sigma, VREF's error at those
-decisions at most 3.6%. rst reads only the first crossing of each edge, so the slow falling trip is not shown
-free of a second release under mismatch.
+the limits: rising trip 0.789 to 0.955 V and hysteresis 72 to 107 mV over 3 sigma; VREF's error at the
+decisions of the other 89 runs is at most 4.35%. rst reads only the first crossing of each edge, so the slow
+falling trip is not shown free of a second release under mismatch.
 
 The reset thresholds depend on the ramp (`signoff sim signoff/maegate.toml rst --corner X`):
 
 | Ramp of VRECT | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | slow (0 to 1.2 V in 40 ms), rising / falling | 0.879 / 0.790 V | 0.931 / 0.849 V | 0.814 / 0.715 V |
-| 1 V/us, the pace of a burst, decision DEC rising / falling | 1.003 / 0.935 V | 1.083 / 0.956 V | 0.906 / 0.990 V |
+| 1 V/us, the pace of a burst, decision DEC rising / falling | 1.003 / 0.877 V | 1.083 / 0.877 V | 0.907 / 0.849 V |
 
 rst reads the internal decision DEC, not RSTN. On a 1 V/us rise the comparator's delay adds 80 to 150 mV to
 DEC's release; RSTN is released later than the table shows, by its own delay after the switch closes (Pins),
 0.06 to 0.11 V of VRECT at this pace. The specification's window applies to the slow ramp. On a fast fall the
 brown-out path (a lag detector and a level pair near 0.95 V) asserts before the comparator, so the falling
-threshold at 1 V/us lies above the slow one, and at ff_hot even above the rising one.
+threshold at 1 V/us lies above the slow one, and at ff_hot even above the slow rising one.
 
 `make tran-typ` runs the whole circuit at tt in about 7 minutes on one core. In CI, with every bench at
 three corners, the longest bench is slowfall (20 us of RF, about 16 minutes a corner on the extracted core).

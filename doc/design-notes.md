@@ -436,29 +436,38 @@ Development runs: div and por with stand-ins (VREF 0.425 V from a source, NB fro
   reference's start. Whether the release comes from the start-up or from the hold alone has not been run yet; a
   release during start-up would be the L2 hazard again and must be closed at the reference, not in the bench.
 
-### P-14. A burst near the thresholds from an empty store releases the reset and takes it back (open, see the pending list)
+### P-14. A burst near the thresholds from an empty store released the reset and took it back (closed)
 - Seen: `signoff sim signoff/maegate.toml burst_low --corner tt,ss_cold,ff_hot` (bursts from an empty store at
   1.0, 1.1, 1.2 and 1.3 V into 10 kohm, rect and clamp extracted): RSTN rose and fell again at tt 1.1 V and 1.2
   V (rising once more at 1.2 V) and at ss_cold 1.2 V; every other case rose once or not at all.
-- Cause 1: the comparator powers up released, and only REFOK holds the decision. When REFOK rose (0.7 us at tt
+- Cause 1: the comparator powers up released, and only REFOK held the decision. When REFOK rose (0.7 us at tt
   1.1 V), VREF was still 9% under its settled value, so DEC was released against the falling trip and a low
   VREF, at 0.79 V of VRECT, under the rising trip.
 - Cause 2: the store peaks about 0.2 us into such a burst and sags by 50 to 80 mV as the draw settles. The lag
-  detector (four copies against two units) reads the sag as a fall, and with VRECT under the level pair's ~0.95
-  V the brown-out path asserts.
+  detector (four copies against two units) read the sag as a fall, and with VRECT under the level pair's ~0.95
+  V the brown-out path asserted.
 - Attempt 1 (development runs, the por netlist swapped into those decks): the steering reads asserted until
-  REFOK has risen (asserted = nand(out, REFOK)), and the lag detector has one copy against two units (its trip
-  up by nVt ln 4). The steering alone still failed in all three cases; with the lag change tt 1.2 V and ss_cold
-  1.2 V rose once and held; tt 1.1 V still rose and fell, released at VREF's rise as before.
+  REFOK has risen, and the lag detector has one copy against two units (its trip up by nVt ln 4). tt 1.2 V and
+  ss_cold 1.2 V then rose once and held; tt 1.1 V still rose and fell, released at REFOK's rise.
 - Attempt 2: as 1, with REFOK reaching the steering and the decision through a wait of about 0.25 us (an RC
-  after a buffer). Driving the RC from REFOK itself held REFOK low for microseconds (its pull-up is a mirror
-  copy, F-1), so nothing released at 1.3 V; with the buffer, tt 1.2 and 1.3 V, ss_cold 1.2 and 1.3 V and ff_hot
-  1.0, 1.1 and 1.3 V rose once or not at all, but at tt 1.1 V DEC was still released at 1.25 us, when the wait
-  ended, and RSTN fell at 2.80 us. At the rise TAP stood 24 mV under VREF with the steering on, where the rising
-  trip asks 25 mV over: at VRECT 0.78 V the comparator's PMOS mirror has only 0.17 V of Vsg and its output reads
-  released. The fix needs the comparator's headroom at the bottom of the range, not yet done; the benches that
-  must still hold (tran, slowfall, rst over mismatch, iq) were not run on these attempts, and nothing here is
-  landed (the netlist of 2 is on the branch attempt/por-wait).
+  after a buffer; driven from REFOK itself, the RC held REFOK low for microseconds, since its pull-up is a
+  mirror copy, F-1). Every case held but tt 1.1 V, where DEC was released when the wait ended (1.25 us) with
+  TAP 15 to 24 mV under VREF, and RSTN fell at 2.80 us.
+- Cause 3, found on attempt 2 (node voltages of that run): at VRECT 0.78 V NB was still half-way (0.31 V at
+  1.0 us, 0.50 V at 2.8 us), so the comparator's tail had about a nanoampere and n1 slewed at ~20 mV/us. Its
+  output kept the released state it powered up in while VREF was low. At the same bias, held at DC, it reads
+  asserted (a development operating point), so headroom was not the cause, as first written here.
+- Fix (attempt 3): the comparator is held in its asserted state (n1 pulled up, out pulled down) until the
+  wait after REFOK has passed, with the wait and the lag detector of attempt 2; the steering is a plain
+  inverter again, since out is held low. Every release is then a decision against the rising trip.
+- Runs (`signoff run signoff/maegate.toml`, rect and clamp extracted, por schematic): burst_low_refalls 0 in
+  all twelve cases; every row that held still holds. The release comes later, by the wait: 0.578 / 0.783 /
+  0.457 us (tt / ss_cold / ff_hot, was 0.300 / 0.458 / 0.228 us); iq 1.891 uA at tt (was 1.908); on the 1 V/us
+  fall of rst the brown-out asserts later, at 0.877 / 0.877 / 0.849 V (was 0.935 / 0.956 / 0.990 V); VREF's
+  error at the decisions of rst 3.51 / 3.57 / 3.72% (was 3.03 / 2.82 / 2.56%); tap_tracking 0.91 / 0.94 /
+  0.58% (was 0.50 / 0.66 / 0.06%), nearer its 1%: its worst cycle comes as the switch closes (0.59 us at tt,
+  0.77 us at ss_cold, read from the burst runs' raw files), now after the 0.5 us from which that row reads.
+  P-13 (the ff_hot mismatch sample of rst) still voids.
 
 ## ref
 
