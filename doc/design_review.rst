@@ -107,7 +107,7 @@ tt / ss_cold / ff_hot. The sweeps are the recorded ones in ``doc/records``, made
      - serious
      - A resistive 5/8 ladder carrying ~120 nA at 0.8 V ss_cold, with a matched capacitive split (P-10). The specification names a MOS divider; a diode stack cannot carry 10 nA there within the quiescent row.
      - burst at every corner (row tap_tracking); rst's 1 V/us ramp
-     - TAP/VRECT within 0.91 / 0.94 / 0.58% from 0.5 us. Met.
+     - TAP/VRECT within 0.91 / 0.94 / 0.58% from 0.5 us. Met; 1.07% at the ff_rc_high crossing (P-14).
    * - L5 detector grown past the specified block
      - 128 MOS, four RC timers, a REFOK hold, an equaliser and a latch.
      - serious

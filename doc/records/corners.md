@@ -8,71 +8,74 @@ Made by `make corners MC=40`.
 
 | Corner | Conditions | vout_v | vcr_pct | pin_uw | pce_pct | drift_pct | window_us |
 |---|---|---|---|---|---|---|---|
-| tt | amp=1.5 rload=10000 | 1.2312 | 82.078 | 214 | 70.831 | 0.081251 | 1.9942 |
-| ss_cold | amp=1.5 rload=10000 | 1.2307 | 82.048 | 203.38 | 74.476 | 0.075504 | 2.6437 |
-| ff_hot | amp=1.5 rload=10000 | 1.2126 | 80.84 | 235.34 | 62.479 | 0.005467 | 1.7399 |
+| tt | amp=1.5 rload=10000 | 1.2312 | 82.077 | 214 | 70.829 | 0.081587 | 1.996 |
+| ss_cold | amp=1.5 rload=10000 | 1.2307 | 82.048 | 203.37 | 74.478 | 0.076801 | 2.6462 |
+| ff_hot | amp=1.5 rload=10000 | 1.2126 | 80.84 | 235.35 | 62.477 | 0.0061323 | 1.7413 |
 
 ## burst
 
 | Corner | Conditions | t_release_us | vout_release_v | tap_ratio_err_pct | tap_ratio |
 |---|---|---|---|---|---|
-| tt | amp=1.5 rload=10000 | 0.30043 | 1.2235 | 0.50076 | 0.62461 |
-| ss_cold | amp=1.5 rload=10000 | 0.45793 | 1.2218 | 0.66096 | 0.62388 |
-| ff_hot | amp=1.5 rload=10000 | 0.22757 | 1.1991 | 0.05767 | 0.62507 |
+| tt | amp=1.5 rload=10000 | 0.57773 | 1.2231 | 0.9077 | 0.62414 |
+| ss_cold | amp=1.5 rload=10000 | 0.78271 | 1.2237 | 0.94351 | 0.62322 |
+| ff_hot | amp=1.5 rload=10000 | 0.45657 | 1.2015 | 0.58472 | 0.62477 |
 
 ## step
 
 | Corner | Conditions | t_settle_us | reset_drops | vout_final_v |
 |---|---|---|---|---|
 | tt | amp=1.5 amp_step=1.4 rload=10000 | 0.062224 | 0 | 1.1323 |
-| ss_cold | amp=1.5 amp_step=1.4 rload=10000 | 0.29959 | 0 | 1.1151 |
+| ss_cold | amp=1.5 amp_step=1.4 rload=10000 | 0.29729 | 0 | 1.1151 |
 | ff_hot | amp=1.5 amp_step=1.4 rload=10000 | 0.048396 | 0 | 1.1289 |
 
 ## ovp
 
 | Corner | Conditions | vout_max_v | vrect_max_v | dip_mv | vout_before_v |
 |---|---|---|---|---|---|
-| tt | amp=2.5 rload=100000 | 1.8351 | 1.8353 | 9.8684 | 1.3254 |
-| ss_cold | amp=2.5 rload=100000 | 1.8679 | 1.868 | 1.7157 | 1.3503 |
-| ff_hot | amp=2.5 rload=100000 | 1.7961 | 1.7962 | 7.5579 | 1.2871 |
+| tt | amp=2.5 rload=100000 | 1.8341 | 1.8342 | 9.5641 | 1.3254 |
+| ss_cold | amp=2.5 rload=100000 | 1.8673 | 1.8675 | 1.4671 | 1.3502 |
+| ff_hot | amp=2.5 rload=100000 | 1.7946 | 1.7947 | 7.566 | 1.287 |
+| tt | amp=2.5 base=1.8 rload=100000 | 1.9368 | 1.937 | 146.95 | 1.5629 |
+| ss_cold | amp=2.5 base=1.8 rload=100000 | 1.9659 | 1.966 | 108.28 | 1.5854 |
+| ff_hot | amp=2.5 base=1.8 rload=100000 | 1.8967 | 1.8969 | 108.88 | 1.5129 |
 
 ## rst
 
 | Corner | Conditions | v_rise_v | t_rise_slow | v_fall_slow | t_fall_slow | vref_top_slow | vref_rise_slow | vref_fall_slow | hyst_mv | vref_err_rise_pct | vref_err_fall_pct | v_rise_fast_v | t_rise_fast | v_fall_fast | t_fall_fast | vref_top_fast | vref_rise_fast | vref_fall_fast | hyst_fast_mv | vref_err_rise_fast_pct | vref_err_fall_fast_pct | vref_err_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | - | 0.87914 | 0.02932 | 0.79039 | 0.05564 | 0.52556 | 0.5225 | 0.52097 | 88.741 | -0.58229 | -0.87257 | 1.0026 | 1.1254e-05 | 0.93471 | 1.6715e-05 | 0.52558 | 0.53572 | 0.50968 | 67.864 | 1.9276 | -3.0252 | 3.0252 |
-| ss_cold | - | 0.93088 | 0.031044 | 0.84861 | 0.0537 | 0.55931 | 0.55658 | 0.55519 | 82.276 | -0.48847 | -0.73799 | 1.0825 | 1.1334e-05 | 0.95594 | 1.6694e-05 | 0.55934 | 0.57233 | 0.54359 | 126.53 | 2.3235 | -2.8154 | 2.8154 |
-| ff_hot | - | 0.81409 | 0.027152 | 0.71496 | 0.058154 | 0.48323 | 0.47877 | 0.47484 | 99.129 | -0.92106 | -1.7349 | 0.90626 | 1.1158e-05 | 0.99039 | 1.6659e-05 | 0.48325 | 0.48984 | 0.47086 | -84.131 | 1.3639 | -2.5623 | 2.5623 |
-| tt | - | 0.87914 | 0.02932 | 0.79039 | 0.05564 | 0.52556 | 0.5225 | 0.52097 | 88.741 | -0.58229 | -0.87257 | 1.0026 | 1.1254e-05 | 0.93471 | 1.6715e-05 | 0.52558 | 0.53572 | 0.50968 | 67.864 | 1.9276 | -3.0252 | 3.0252 |
-| ss_cold | - | 0.93088 | 0.031044 | 0.84861 | 0.0537 | 0.55931 | 0.55658 | 0.55519 | 82.276 | -0.48847 | -0.73799 | 1.0825 | 1.1334e-05 | 0.95594 | 1.6694e-05 | 0.55934 | 0.57233 | 0.54359 | 126.53 | 2.3235 | -2.8154 | 2.8154 |
-| ff_hot | - | 0.81409 | 0.027152 | 0.71496 | 0.058154 | 0.48323 | 0.47877 | 0.47484 | 99.129 | -0.92106 | -1.7349 | 0.90626 | 1.1158e-05 | 0.99039 | 1.6659e-05 | 0.48325 | 0.48984 | 0.47086 | -84.131 | 1.3639 | -2.5623 | 2.5623 |
-| tt (mismatch) | - | 0.85318..0.89233 (sigma 0.00803) | 0.028454..0.02976 (sigma 0.000268) | 0.76462..0.8076 (sigma 0.00857) | 0.055066..0.0565 (sigma 0.000286) | 0.51524..0.531 (sigma 0.00338) | 0.51148..0.52811 (sigma 0.00357) | 0.5096..0.52599 (sigma 0.00365) | 81.551..92.927 (sigma 2.99) | -0.72836..-0.37462 (sigma 0.0617) | -1.4911..-0.79404 (sigma 0.208) | 0.98826..1.0133 (sigma 0.006) | 1.124e-05..1.1265e-05 (sigma 6.03e-09) | 0.89779..0.99859 (sigma 0.0317) | 1.6651e-05..1.6752e-05 (sigma 3.18e-08) | 0.51527..0.53102 (sigma 0.00338) | 0.52642..0.54064 (sigma 0.00308) | 0.49673..0.5174 (sigma 0.00451) | -3.1815..107.97 (sigma 32.7) | 1.8107..2.1793 (sigma 0.0991) | -3.5971..-2.2992 (sigma 0.35) | 2.2992..3.5971 (sigma 0.35) |
-| ss_cold (mismatch) | - | 0.90554..0.94332 (sigma 0.00787) | 0.030199..0.031459 (sigma 0.000263) | 0.82377..0.86585 (sigma 0.00858) | 0.053125..0.054529 (sigma 0.000286) | 0.54923..0.56453 (sigma 0.00332) | 0.54604..0.56204 (sigma 0.00349) | 0.54236..0.56032 (sigma 0.00363) | 74.689..86.317 (sigma 2.99) | -0.58187..-0.32871 (sigma 0.0588) | -1.2516..-0.6534 (sigma 0.169) | 1.0689..1.0943 (sigma 0.00613) | 1.132e-05..1.1346e-05 (sigma 6.15e-09) | 0.91702..0.9889 (sigma 0.0181) | 1.6661e-05..1.6733e-05 (sigma 1.81e-08) | 0.54926..0.56456 (sigma 0.00331) | 0.56402..0.57651 (sigma 0.00281) | 0.53123..0.5493 (sigma 0.00412) | 83.955..171.09 (sigma 19.8) | 2.0766..2.6864 (sigma 0.131) | -3.2829..-2.3922 (sigma 0.228) | 2.3922..3.2829 (sigma 0.228) |
+| tt | - | 0.87921 | 0.029322 | 0.79039 | 0.05564 | 0.52556 | 0.52235 | 0.52097 | 88.817 | -0.61022 | -0.87257 | 1.0033 | 1.1255e-05 | 0.87661 | 1.6773e-05 | 0.52558 | 0.53586 | 0.50714 | 126.72 | 1.9559 | -3.5096 | 3.5096 |
+| ss_cold | - | 0.9306 | 0.031034 | 0.84861 | 0.0537 | 0.55931 | 0.55658 | 0.55519 | 81.99 | -0.48912 | -0.73799 | 1.0831 | 1.1335e-05 | 0.8767 | 1.6773e-05 | 0.55934 | 0.57235 | 0.53937 | 206.36 | 2.327 | -3.5707 | 3.5707 |
+| ff_hot | - | 0.81431 | 0.02716 | 0.71538 | 0.05814 | 0.48323 | 0.47872 | 0.47702 | 98.926 | -0.93197 | -1.2832 | 0.90707 | 1.1159e-05 | 0.84917 | 1.6801e-05 | 0.48325 | 0.48998 | 0.46525 | 57.901 | 1.3939 | -3.7232 | 3.7232 |
+| tt | - | 0.87921 | 0.029322 | 0.79039 | 0.05564 | 0.52556 | 0.52235 | 0.52097 | 88.817 | -0.61022 | -0.87257 | 1.0033 | 1.1255e-05 | 0.87661 | 1.6773e-05 | 0.52558 | 0.53586 | 0.50714 | 126.72 | 1.9559 | -3.5096 | 3.5096 |
+| ss_cold | - | 0.9306 | 0.031034 | 0.84861 | 0.0537 | 0.55931 | 0.55658 | 0.55519 | 81.99 | -0.48912 | -0.73799 | 1.0831 | 1.1335e-05 | 0.8767 | 1.6773e-05 | 0.55934 | 0.57235 | 0.53937 | 206.36 | 2.327 | -3.5707 | 3.5707 |
+| ff_hot | - | 0.81431 | 0.02716 | 0.71538 | 0.05814 | 0.48323 | 0.47872 | 0.47702 | 98.926 | -0.93197 | -1.2832 | 0.90707 | 1.1159e-05 | 0.84917 | 1.6801e-05 | 0.48325 | 0.48998 | 0.46525 | 57.901 | 1.3939 | -3.7232 | 3.7232 |
+| tt (mismatch) | - | 0.85345..0.89231 (sigma 0.0078) | 0.028463..0.029759 (sigma 0.00026) | 0.76551..0.80719 (sigma 0.00845) | 0.05508..0.05647 (sigma 0.000282) | 0.51524..0.531 (sigma 0.00338) | 0.51149..0.52873 (sigma 0.0036) | 0.5077..0.52684 (sigma 0.00396) | 81.398..93.294 (sigma 3.01) | -0.72765..-0.39679 (sigma 0.0729) | -1.7965..-0.78316 (sigma 0.244) | 0.98976..1.0164 (sigma 0.00597) | 1.1241e-05..1.1268e-05 (sigma 6e-09) | 0.83678..0.89381 (sigma 0.0133) | 1.6756e-05..1.6813e-05 (sigma 1.34e-08) | 0.51527..0.53102 (sigma 0.00338) | 0.52649..0.54125 (sigma 0.00315) | 0.49345..0.51297 (sigma 0.00411) | 110.86..165.76 (sigma 12.8) | 1.8022..2.1785 (sigma 0.0954) | -4.2339..-3.1006 (sigma 0.204) | 3.1006..4.2339 (sigma 0.204) |
+| ss_cold (mismatch) | - | 0.90567..0.94385 (sigma 0.00778) | 0.030203..0.031476 (sigma 0.000259) | 0.82462..0.8663 (sigma 0.0085) | 0.053113..0.0545 (sigma 0.000284) | 0.54923..0.56453 (sigma 0.00332) | 0.54604..0.56205 (sigma 0.00351) | 0.54444..0.56006 (sigma 0.00357) | 74.802..86.295 (sigma 3.05) | -0.58154..-0.26956 (sigma 0.0657) | -1.1638..-0.66718 (sigma 0.157) | 1.07..1.097 (sigma 0.00618) | 1.1321e-05..1.1349e-05 (sigma 6.2e-09) | 0.83311..0.89588 (sigma 0.014) | 1.6754e-05..1.6817e-05 (sigma 1.4e-08) | 0.54926..0.56456 (sigma 0.00331) | 0.56404..0.57687 (sigma 0.00284) | 0.52539..0.54495 (sigma 0.00416) | 186.69..249.27 (sigma 14.2) | 2.1293..2.69 (sigma 0.126) | -4.3462..-3.1647 (sigma 0.223) | 3.1647..4.3462 (sigma 0.223) |
 | ff_hot (mismatch) | - | no figure: 1 of 40 runs failed: the measure v_rise_fast_v, t_rise_fast, vref_rise_fast found nothing, and other figures rest on it; see build/corners-mc/spec/rst/ff_hot_sample_9/run.log |
 
 ## iq
 
 | Corner | Conditions | iq_drawn | iq_ua |
 |---|---|---|---|
-| tt | vstore=1.2 | -1.9083e-06 | 1.9083 |
-| ss_cold | vstore=1.2 | -1.4965e-06 | 1.4965 |
-| ff_hot | vstore=1.2 | -3.606e-06 | 3.606 |
+| tt | vstore=1.2 | -1.8906e-06 | 1.8906 |
+| ss_cold | vstore=1.2 | -1.4821e-06 | 1.4821 |
+| ff_hot | vstore=1.2 | -3.5979e-06 | 3.5979 |
 
 ## tran
 
 | Corner | Conditions | release1_us | vout_gap_at_rise_pct | vout_pre_step_pct | rstn_drops | vout_max_v | rfoff_margin_ns | rfoff_rstn_lead_ns | rfoff_vout_at_reset_pct | burst11_rises | burst11_falls | vrect_max_v | release2_us | en_low_rstn_lead_ns | en_high_rstn_delay_ns | vout_min_released_pct | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | - | 0.30044 | 0.073323 | 82.069 | 0 | 1.774 | 116.55 | 3.75 | 99.621 | 0 | 0 | 1.7747 | 0.17849 | 9.5 | 78.369 | 99.626 | 0 |
-| ss_cold | - | 0.45803 | 0.090554 | 82.015 | 0 | 1.7987 | 174.95 | 17.05 | 98.965 | 0 | 0 | 1.7994 | 0.39951 | 9.7 | 113.7 | 98.984 | 0 |
-| ff_hot | - | 0.22756 | 0.063421 | 80.842 | 0 | 1.7437 | 70.9 | 1.85 | 99.838 | 0 | 0 | 1.7444 | 0.14541 | 9.15 | 60.653 | 99.838 | 0 |
+| tt | - | 0.57775 | 0.072164 | 82.069 | 0 | 1.7736 | 117.75 | 3.75 | 99.625 | 0 | 0 | 1.7743 | 0.18132 | 9.5 | 78.363 | 99.631 | 0 |
+| ss_cold | - | 0.78286 | 0.090605 | 82.013 | 0 | 1.7984 | 176.35 | 16.8 | 98.969 | 0 | 0 | 1.7991 | 0.40732 | 9.7 | 113.69 | 98.984 | 0 |
+| ff_hot | - | 0.45656 | 0.063992 | 80.842 | 0 | 1.743 | 71.5 | 1.85 | 99.838 | 0 | 0 | 1.7437 | 0.16375 | 9.15 | 60.653 | 99.838 | 0 |
 
 ## startup
 
 | Corner | Conditions | vf_f0 | vchk_f0 | okend_f0 | tv_f0 | to_f0 | t_fast0_us | vf_s0 | vchk_s0 | okend_s0 | tv_s0 | to_s0 | t_slow0_us | vf_f4 | vchk_f4 | okend_f4 | tv_f4 | to_f4 | t_fast04_us | vf_s4 | vchk_s4 | okend_s4 | tv_s4 | to_s4 | t_slow04_us | t_start_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | - | 0.52366 | 1.1993e-06 | 0.99998 | 1.4061e-06 | 1.2378e-06 | 0.39614 | 0.52365 | 1.5044e-05 | 0.99998 | 1.654e-05 | 1.5269e-05 | 0 | 0.52366 | 5.1958e-06 | 0.99998 | 5.3506e-06 | 5.2338e-06 | 0.34064 | 0.52365 | 1.3897e-05 | 0.99998 | 1.5986e-05 | 1.4227e-05 | 0 | 0.39614 |
-| ss_cold | - | 0.55736 | 1.2816e-06 | 0.99997 | 1.5718e-06 | 1.3507e-06 | 0.56181 | 0.55736 | 1.6489e-05 | 0.99998 | 1.7667e-05 | 1.6822e-05 | 0 | 0.55737 | 5.2801e-06 | 0.99997 | 5.5417e-06 | 5.3504e-06 | 0.53168 | 0.55736 | 1.6172e-05 | 0.99998 | 1.8022e-05 | 1.6688e-05 | 0 | 0.56181 |
-| ff_hot | - | 0.48101 | 1.1415e-06 | 0.99996 | 1.2109e-06 | 1.1623e-06 | 0.20091 | 0.481 | 1.3572e-05 | 0.99997 | 1.5437e-05 | 1.37e-05 | 0 | 0.48101 | 5.1325e-06 | 0.99996 | 5.2225e-06 | 5.1514e-06 | 0.21248 | 0.481 | 1.1358e-05 | 0.99997 | 1.3646e-05 | 1.1607e-05 | 0 | 0.21248 |
+| tt | - | 0.52366 | 1.1981e-06 | 0.99997 | 1.3787e-06 | 1.239e-06 | 0.36866 | 0.52365 | 1.504e-05 | 0.99998 | 1.653e-05 | 1.5287e-05 | 0 | 0.52366 | 5.1945e-06 | 0.99998 | 5.3444e-06 | 5.2354e-06 | 0.33438 | 0.52365 | 1.3891e-05 | 0.99998 | 1.5964e-05 | 1.4259e-05 | 0 | 0.36866 |
+| ss_cold | - | 0.55737 | 1.2802e-06 | 0.99997 | 1.5681e-06 | 1.3525e-06 | 0.55806 | 0.55736 | 1.6482e-05 | 0.99998 | 1.7617e-05 | 1.6852e-05 | 0 | 0.55737 | 5.2789e-06 | 0.99997 | 5.5666e-06 | 5.3515e-06 | 0.55656 | 0.55736 | 1.6163e-05 | 0.99998 | 1.798e-05 | 1.6741e-05 | 0 | 0.55806 |
+| ff_hot | - | 0.48101 | 1.1414e-06 | 0.99996 | 1.2089e-06 | 1.163e-06 | 0.19887 | 0.481 | 1.3578e-05 | 0.99997 | 1.5262e-05 | 1.3778e-05 | 0 | 0.48101 | 5.1325e-06 | 0.99996 | 5.2185e-06 | 5.1523e-06 | 0.20847 | 0.481 | 1.1371e-05 | 0.99997 | 1.3781e-05 | 1.1732e-05 | 0 | 0.20847 |
 
 ## clamp_loop
 
@@ -86,57 +89,85 @@ Made by `make corners MC=40`.
 
 | Corner | Conditions | vout_v | vcr_pct | pin_uw | pce_pct | drift_pct | window_us | clamp_pct | iclamp_ua | iload_ua |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | amp=1.8 rload=10000 | 1.4805 | 82.25 | 346.7 | 63.221 | 0.088377 | 1.517 | 0.22084 | 0.32695 | 148.05 |
-| ss_cold | amp=1.8 rload=10000 | 1.4956 | 83.09 | 332.37 | 67.301 | 0.069109 | 1.9144 | 0.11173 | 0.16711 | 149.56 |
-| ff_hot | amp=1.8 rload=10000 | 1.446 | 80.335 | 390.16 | 53.593 | 0.0079088 | 1.4451 | 0.48548 | 0.70202 | 144.6 |
+| tt | amp=1.8 rload=10000 | 1.4805 | 82.249 | 346.75 | 63.21 | 0.08948 | 1.5181 | 0.22182 | 0.32839 | 148.05 |
+| ss_cold | amp=1.8 rload=10000 | 1.4956 | 83.089 | 332.4 | 67.292 | 0.069481 | 1.916 | 0.11185 | 0.16728 | 149.56 |
+| ff_hot | amp=1.8 rload=10000 | 1.446 | 80.334 | 390.21 | 53.585 | 0.0089316 | 1.4462 | 0.48585 | 0.70254 | 144.6 |
 
 ## clamp_step
 
 | Corner | Conditions | overshoot_mv | ring_mv | peak_ns | final_v |
 |---|---|---|---|---|---|
-| tt | amp=2.5 rload=100000 | 216.71 | 7.9617 | 16.132 | 1.5864 |
-| ss_cold | amp=2.5 rload=100000 | 206.81 | 6.7783 | 18.437 | 1.6589 |
-| ff_hot | amp=2.5 rload=100000 | 240.28 | 5.9319 | 16.132 | 1.5614 |
+| tt | amp=2.5 rload=100000 | 219.34 | 8.161 | 16.132 | 1.5876 |
+| ss_cold | amp=2.5 rload=100000 | 208.47 | 6.8193 | 18.437 | 1.66 |
+| ff_hot | amp=2.5 rload=100000 | 249.64 | 6.3999 | 18.437 | 1.5599 |
+
+## ovp_burst
+
+| Corner | Conditions | vout_max_v | vrect_max_v | t_release_us | vout_release_v |
+|---|---|---|---|---|---|
+| tt | amp=2.5 rload=100000 | 2.1032 | 2.1033 | 0.4185 | 2.0541 |
+| ss_cold | amp=2.5 rload=100000 | 2.1448 | 2.1449 | 0.52171 | 2.1139 |
+| ff_hot | amp=2.5 rload=100000 | 2.024 | 2.0241 | 0.33353 | 1.9671 |
+
+## burst_low
+
+| Corner | Conditions | rstn_rises | rstn_refalls |
+|---|---|---|---|
+| tt | amp=1.0 rload=10000 | 0 | 0 |
+| tt | amp=1.1 rload=10000 | 0 | 0 |
+| tt | amp=1.2 rload=10000 | 1 | 0 |
+| tt | amp=1.3 rload=10000 | 1 | 0 |
+| ss_cold | amp=1.0 rload=10000 | 0 | 0 |
+| ss_cold | amp=1.1 rload=10000 | 0 | 0 |
+| ss_cold | amp=1.2 rload=10000 | 0 | 0 |
+| ss_cold | amp=1.3 rload=10000 | 1 | 0 |
+| ff_hot | amp=1.0 rload=10000 | 0 | 0 |
+| ff_hot | amp=1.1 rload=10000 | 1 | 0 |
+| ff_hot | amp=1.2 rload=10000 | 1 | 0 |
+| ff_hot | amp=1.3 rload=10000 | 1 | 0 |
 
 ## slowfall
 
 | Corner | Conditions | vrect_at_reset_v | vrect_slope_mv_us | vout_min_released_pct |
 |---|---|---|---|---|
-| tt | - | 0.77675 | -22.965 | 99.102 |
-| ss_cold | - | 0.80698 | -108.79 | 96.75 |
-| ff_hot | - | 0.70732 | -20.776 | 99.605 |
+| tt | - | 0.77736 | -22.962 | 99.1 |
+| ss_cold | - | 0.8073 | -107.58 | 96.76 |
+| ff_hot | - | 0.70767 | -20.764 | 99.605 |
 
 ## Rows
 
-- vcr, met on the schematic: 80.8404 % (at least 75) at ff_hot amp=1.5 rload=10000; 3 values from 80.84 to 82.078
-- pce, met on the schematic: 62.4792 % (at least 40) at ff_hot amp=1.5 rload=10000; 3 values from 62.479 to 74.476
-- pce_50, met on the schematic: 62.4792 % (at least 50) at ff_hot amp=1.5 rload=10000; 3 values from 62.479 to 74.476
-- release, met on the schematic: 0.457932 us (at most 2) at ss_cold amp=1.5 rload=10000; 3 values from 0.22757 to 0.45793
-- step_settle, met on the schematic: 0.299594 us (at most 1) at ss_cold amp=1.5 amp_step=1.4 rload=10000; 3 values from 0.048396 to 0.29959
+- vcr, met on the schematic: 80.84 % (at least 75) at ff_hot amp=1.5 rload=10000; 3 values from 80.84 to 82.077
+- pce, met on the schematic: 62.4765 % (at least 40) at ff_hot amp=1.5 rload=10000; 3 values from 62.477 to 74.478
+- pce_50, met on the schematic: 62.4765 % (at least 50) at ff_hot amp=1.5 rload=10000; 3 values from 62.477 to 74.478
+- release, met on the schematic: 0.78271 us (at most 2) at ss_cold amp=1.5 rload=10000; 3 values from 0.45657 to 0.78271
+- step_settle, met on the schematic: 0.29729 us (at most 1) at ss_cold amp=1.5 amp_step=1.4 rload=10000; 3 values from 0.048396 to 0.29729
 - step_reset, met on the schematic: 0 (at most 0) at tt amp=1.5 amp_step=1.4 rload=10000; 3 values from 0 to 0
-- ovp, met on the schematic: 1.86791 V (at most 1.9) at ss_cold amp=2.5 rload=100000; 3 values from 1.7961 to 1.8679
-- rst_rise, met on the schematic: 0.9308829 V (at least 0.7, at most 1) at ss_cold; 3 values from 0.81409 to 0.93088
-- rst_hyst, met on the schematic: 82.2757 mV (at least 50, at most 150) at ss_cold; 3 values from 82.276 to 99.129
-- iq, missed on the schematic: 3.606004 uA (at most 2) at ff_hot vstore=1.2; 3 values from 1.4965 to 3.606, 1 outside
+- ovp, met on the schematic: 1.86733 V (at most 1.9) at ss_cold amp=2.5 rload=100000; 3 values from 1.7946 to 1.8673
+- rst_rise, met on the schematic: 0.9305971 V (at least 0.7, at most 1) at ss_cold; 3 values from 0.81431 to 0.9306
+- rst_hyst, met on the schematic: 81.9897 mV (at least 50, at most 150) at ss_cold; 3 values from 81.99 to 98.926
+- iq, missed on the schematic: 3.597909 uA (at most 2) at ff_hot vstore=1.2; 3 values from 1.4821 to 3.5979, 1 outside
 - function_tt, met on the schematic: 0 (at most 0) at tt; 3 values from 0 to 0
 - function, met on the schematic: 0 (at most 0) at tt; 3 values from 0 to 0
-- ref_start, met on the schematic: 0.561807 us (at most 2) at ss_cold; 3 values from 0.21248 to 0.56181
-- ref_start_1us, met on the schematic: 0.561807 us (at most 1) at ss_cold; 3 values from 0.21248 to 0.56181
+- ref_start, met on the schematic: 0.55806 us (at most 2) at ss_cold; 3 values from 0.20847 to 0.55806
+- ref_start_1us, met on the schematic: 0.55806 us (at most 1) at ss_cold; 3 values from 0.20847 to 0.55806
 - clamp_pm, met on the schematic: 104.1272 deg (at least 45) at ss_cold; 3 values from 104.13 to 104.46
 - en_low_reset_first, met on the schematic: 9.15 ns (at least 0) at ff_hot; 3 values from 9.15 to 9.7
-- en_high_fresh_reset, met on the schematic: 60.6525 ns (at least 50) at ff_hot; 3 values from 60.653 to 113.7
-- second_burst_release, met on the schematic: 0.399513 us (at most 2) at ss_cold; 3 values from 0.14541 to 0.39951
-- clamp_share, met on the schematic: 0.485482 % (at most 1) at ff_hot amp=1.8 rload=10000; 3 values from 0.11173 to 0.48548
-- clamp_ring, met on the schematic: 7.96167 mV (at most 10) at tt amp=2.5 rload=100000; 3 values from 5.9319 to 7.9617
-- rst_vref_err, met on the schematic: 3.02517 % (at most 5) at tt; 3 values from 2.5623 to 3.0252
-- tap_tracking, met on the schematic: 0.660957 % (at most 1) at ss_cold amp=1.5 rload=10000; 3 values from 0.05767 to 0.66096
-- slowfall_reset_tt, missed on the schematic: 0.707318 V (at least 0.763) at ff_hot; 3 values from 0.70732 to 0.80698, 1 outside
-- slowfall_reset_ss_cold, missed on the schematic: 0.707318 V (at least 0.822) at ff_hot; 3 values from 0.70732 to 0.80698, 3 outside
-- slowfall_reset_ff_hot, met on the schematic: 0.707318 V (at least 0.687) at ff_hot; 3 values from 0.70732 to 0.80698
-- slowfall_vout, met on the schematic: 96.7504 % (at least 90) at ss_cold; 3 values from 96.75 to 99.605
-- rst_rise, met on the schematic: 0.9308829 V (at least 0.7, at most 1) at ss_cold; 3 values from 0.81409 to 0.93088
+- en_high_fresh_reset, met on the schematic: 60.653 ns (at least 50) at ff_hot; 3 values from 60.653 to 113.69
+- second_burst_release, met on the schematic: 0.40732 us (at most 2) at ss_cold; 3 values from 0.16375 to 0.40732
+- clamp_share, met on the schematic: 0.485846 % (at most 1) at ff_hot amp=1.8 rload=10000; 3 values from 0.11185 to 0.48585
+- clamp_ring, met on the schematic: 8.16098 mV (at most 10) at tt amp=2.5 rload=100000; 3 values from 6.3999 to 8.161
+- ovp_burst, missed on the schematic: 2.14483 V (at most 1.9) at ss_cold amp=2.5 rload=100000; 3 values from 2.024 to 2.1448, 3 outside
+- ovp_from_1v8, missed on the schematic: 1.96588 V (at most 1.9) at ss_cold amp=2.5 base=1.8 rload=100000; 3 values from 1.8967 to 1.9659, 2 outside
+- rst_vref_err, met on the schematic: 3.723234 % (at most 5) at ff_hot; 3 values from 3.5096 to 3.7232
+- burst_low_refalls, met on the schematic: 0 (at most 0) at tt amp=1.0 rload=10000; 12 values from 0 to 0
+- tap_tracking, met on the schematic: 0.943512 % (at most 1) at ss_cold amp=1.5 rload=10000; 3 values from 0.58472 to 0.94351
+- slowfall_reset_tt, missed on the schematic: 0.707666 V (at least 0.763) at ff_hot; 3 values from 0.70767 to 0.8073, 1 outside
+- slowfall_reset_ss_cold, missed on the schematic: 0.707666 V (at least 0.822) at ff_hot; 3 values from 0.70767 to 0.8073, 3 outside
+- slowfall_reset_ff_hot, met on the schematic: 0.707666 V (at least 0.687) at ff_hot; 3 values from 0.70767 to 0.8073
+- slowfall_vout, met on the schematic: 96.7605 % (at least 90) at ss_cold; 3 values from 96.76 to 99.605
+- rst_rise, met on the schematic: 0.9305971 V (at least 0.7, at most 1) at ss_cold; 3 values from 0.81431 to 0.9306
 - rst_rise_mm, not measured: 1 of 120 runs gave no value: at ff_hot sample 9, the measure v_rise_fast_v, t_rise_fast, vref_rise_fast found nothing, and other figures rest on it; see build/corners-mc/spec/rst/ff_hot_sample_9/run.log
-- rst_hyst, met on the schematic: 82.2757 mV (at least 50, at most 150) at ss_cold; 3 values from 82.276 to 99.129
+- rst_hyst, met on the schematic: 81.9897 mV (at least 50, at most 150) at ss_cold; 3 values from 81.99 to 98.926
 - rst_hyst_mm, not measured: 1 of 120 runs gave no value: at ff_hot sample 9, the measure v_rise_fast_v, t_rise_fast, vref_rise_fast found nothing, and other figures rest on it; see build/corners-mc/spec/rst/ff_hot_sample_9/run.log
-- rst_vref_err, met on the schematic: 3.02517 % (at most 5) at tt; 3 values from 2.5623 to 3.0252
+- rst_vref_err, met on the schematic: 3.723234 % (at most 5) at ff_hot; 3 values from 3.5096 to 3.7232
 - rst_vref_err_mm, not measured: 1 of 120 runs gave no value: at ff_hot sample 9, the measure v_rise_fast_v, t_rise_fast, vref_rise_fast found nothing, and other figures rest on it; see build/corners-mc/spec/rst/ff_hot_sample_9/run.log

@@ -8,33 +8,33 @@ Made by `make crossings`.
 
 | Corner | Conditions | t_release_us | vout_release_v | tap_ratio_err_pct | tap_ratio |
 |---|---|---|---|---|---|
-| ss_cold | amp=1.5 rload=10000 | 0.45167 | 1.2349 | 0.66909 | 0.62386 |
-| ss_rc_low | amp=1.5 rload=10000 | 0.30023 | 1.2316 | 0.42006 | 0.62487 |
-| ff_rc_high | amp=1.5 rload=10000 | 0.36479 | 1.2123 | 0.32129 | 0.62456 |
+| ss_cold | amp=1.5 rload=10000 | 0.77032 | 1.2376 | 0.95907 | 0.6232 |
+| ss_rc_low | amp=1.5 rload=10000 | 0.5519 | 1.2331 | 0.93523 | 0.62459 |
+| ff_rc_high | amp=1.5 rload=10000 | 0.68822 | 1.2115 | 1.0673 | 0.62384 |
 
 ## rst
 
 | Corner | Conditions | v_rise_v | t_rise_slow | v_fall_slow | t_fall_slow | vref_top_slow | vref_rise_slow | vref_fall_slow | hyst_mv | vref_err_rise_pct | vref_err_fall_pct | v_rise_fast_v | t_rise_fast | v_fall_fast | t_fall_fast | vref_top_fast | vref_rise_fast | vref_fall_fast | hyst_fast_mv | vref_err_rise_fast_pct | vref_err_fall_fast_pct | vref_err_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | - | 0.93073 | 0.031039 | 0.84861 | 0.0537 | 0.55931 | 0.55658 | 0.55519 | 82.118 | -0.48883 | -0.73799 | 1.0835 | 1.1335e-05 | 0.95593 | 1.6694e-05 | 0.55934 | 0.57234 | 0.54358 | 127.55 | 2.3254 | -2.8177 | 2.8177 |
-| ss_rc_low | - | 0.9504 | 0.031699 | 0.86796 | 0.05305 | 0.57131 | 0.56868 | 0.56569 | 82.438 | -0.45942 | -0.98418 | 1.0807 | 1.1332e-05 | 0.9558 | 1.6694e-05 | 0.57133 | 0.58156 | 0.55701 | 124.95 | 1.7912 | -2.5068 | 2.5068 |
-| ff_rc_high | - | 0.79038 | 0.026358 | 0.69229 | 0.058913 | 0.46884 | 0.46413 | 0.46002 | 98.088 | -1.0048 | -1.881 | 0.89543 | 1.1147e-05 | 1.0033 | 1.6646e-05 | 0.46887 | 0.47621 | 0.45527 | -107.89 | 1.566 | -2.8995 | 2.8995 |
+| ss_cold | - | 0.93084 | 0.031042 | 0.84861 | 0.0537 | 0.55931 | 0.55658 | 0.55519 | 82.228 | -0.48858 | -0.73799 | 1.0841 | 1.1336e-05 | 0.87655 | 1.6774e-05 | 0.55934 | 0.57236 | 0.53936 | 207.51 | 2.3291 | -3.5722 | 3.5722 |
+| ss_rc_low | - | 0.95049 | 0.031703 | 0.86767 | 0.05306 | 0.57131 | 0.56869 | 0.56729 | 82.826 | -0.45921 | -0.70429 | 1.0814 | 1.1333e-05 | 0.81445 | 1.6836e-05 | 0.57133 | 0.58165 | 0.54888 | 266.95 | 1.8068 | -3.9294 | 3.9294 |
+| ff_rc_high | - | 0.79036 | 0.026357 | 0.6927 | 0.0589 | 0.46884 | 0.46449 | 0.46238 | 97.668 | -0.92819 | -1.377 | 0.89629 | 1.1148e-05 | 0.90372 | 1.6746e-05 | 0.46887 | 0.47631 | 0.4507 | -7.4323 | 1.588 | -3.8748 | 3.8748 |
 
 ## startup
 
 | Corner | Conditions | vf_f0 | vchk_f0 | okend_f0 | tv_f0 | to_f0 | t_fast0_us | vf_s0 | vchk_s0 | okend_s0 | tv_s0 | to_s0 | t_slow0_us | vf_f4 | vchk_f4 | okend_f4 | tv_f4 | to_f4 | t_fast04_us | vf_s4 | vchk_s4 | okend_s4 | tv_s4 | to_s4 | t_slow04_us | t_start_us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | - | 0.55736 | 1.2816e-06 | 0.99997 | 1.5697e-06 | 1.3513e-06 | 0.5597 | 0.55736 | 1.6489e-05 | 0.99998 | 1.7666e-05 | 1.6821e-05 | 0 | 0.55736 | 5.2796e-06 | 0.99997 | 5.5372e-06 | 5.35e-06 | 0.52721 | 0.55736 | 1.6172e-05 | 0.99998 | 1.8021e-05 | 1.6688e-05 | 0 | 0.5597 |
-| ss_rc_low | - | 0.56927 | 1.2941e-06 | 0.99997 | 1.6363e-06 | 1.3385e-06 | 0.62627 | 0.56926 | 1.6796e-05 | 0.99998 | 1.8588e-05 | 1.699e-05 | 0 | 0.56927 | 5.2931e-06 | 0.99997 | 5.6054e-06 | 5.3376e-06 | 0.59536 | 0.56926 | 1.6558e-05 | 0.99998 | 1.9188e-05 | 1.686e-05 | 0 | 0.62627 |
-| ff_rc_high | - | 0.46667 | 1.1411e-06 | 0.99997 | 1.5111e-06 | 1.1747e-06 | 0.50115 | 0.46666 | 1.3503e-05 | 0.99997 | 1.5054e-05 | 1.3783e-05 | 0 | 0.46667 | 5.1311e-06 | 0.99997 | 5.4929e-06 | 5.1644e-06 | 0.48293 | 0.46666 | 1.1234e-05 | 0.99997 | 1.3144e-05 | 1.1677e-05 | 0 | 0.50115 |
+| ss_cold | - | 0.55736 | 1.2803e-06 | 0.99997 | 1.5635e-06 | 1.3534e-06 | 0.55351 | 0.55736 | 1.6482e-05 | 0.99998 | 1.7615e-05 | 1.6852e-05 | 0 | 0.55736 | 5.2785e-06 | 0.99997 | 5.5618e-06 | 5.352e-06 | 0.5518 | 0.55736 | 1.6163e-05 | 0.99998 | 1.798e-05 | 1.6741e-05 | 0 | 0.55351 |
+| ss_rc_low | - | 0.56927 | 1.2931e-06 | 0.99997 | 1.5166e-06 | 1.3413e-06 | 0.5066 | 0.56926 | 1.6792e-05 | 0.99998 | 1.8564e-05 | 1.7022e-05 | 0 | 0.56927 | 5.2921e-06 | 0.99997 | 5.5172e-06 | 5.3407e-06 | 0.50719 | 0.56926 | 1.6553e-05 | 0.99998 | 1.9144e-05 | 1.6918e-05 | 0 | 0.50719 |
+| ff_rc_high | - | 0.46668 | 1.141e-06 | 0.99997 | 1.5161e-06 | 1.1758e-06 | 0.50606 | 0.46666 | 1.3506e-05 | 0.99997 | 1.4885e-05 | 1.382e-05 | 0 | 0.46668 | 5.131e-06 | 0.99996 | 5.5032e-06 | 5.1653e-06 | 0.49324 | 0.46666 | 1.1241e-05 | 0.99997 | 1.334e-05 | 1.1764e-05 | 0 | 0.50606 |
 
 ## clamp_iv
 
 | Corner | Conditions | knee_10ua_v | knee_1ma_v | i_at_1v2 | i_at_1v5 | knee_1p5ma_v | i_1v2_ua | i_1v5_ua |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | - | 1.5985 | 1.6072 | 2.0873e-07 | 2.4489e-07 | 1.6055 | 0.20873 | 0.24489 |
-| ss_rc_low | - | 1.6213 | 1.6278 | 2.5347e-07 | 2.9667e-07 | 1.6257 | 0.25347 | 0.29667 |
-| ff_rc_high | - | 1.5427 | 1.5539 | 2.9531e-07 | 4.2201e-07 | 1.5523 | 0.29531 | 0.42201 |
+| ss_cold | - | 1.598 | 1.6067 | 2.0864e-07 | 2.4474e-07 | 1.605 | 0.20864 | 0.24474 |
+| ss_rc_low | - | 1.6209 | 1.6274 | 2.5342e-07 | 2.9657e-07 | 1.6253 | 0.25342 | 0.29657 |
+| ff_rc_high | - | 1.5424 | 1.5536 | 2.9519e-07 | 4.218e-07 | 1.552 | 0.29519 | 0.4218 |
 
 ## rect_alone
 
@@ -52,13 +52,13 @@ Made by `make crossings`.
 
 ## Rows
 
-- release, met on the schematic: 0.451669 us (at most 2) at ss_cold amp=1.5 rload=10000; 3 values from 0.30023 to 0.45167
-- rst_rise, met on the schematic: 0.9503965 V (at least 0.7, at most 1) at ss_rc_low; 3 values from 0.79038 to 0.9504
-- rst_hyst, met on the schematic: 82.1178 mV (at least 50, at most 150) at ss_cold; 3 values from 82.118 to 98.088
-- ref_start, met on the schematic: 0.626271 us (at most 2) at ss_rc_low; 3 values from 0.50115 to 0.62627
-- ref_start_1us, met on the schematic: 0.626271 us (at most 1) at ss_rc_low; 3 values from 0.50115 to 0.62627
-- clamp_off_1v2, met on the schematic: 0.2953137 uA (at most 1) at ff_rc_high; 3 values from 0.20873 to 0.29531
-- clamp_knee_low, met on the schematic: 1.542662 V (at least 1.52) at ff_rc_high; 3 values from 1.5427 to 1.6213
-- clamp_knee_high, met on the schematic: 1.627807 V (at most 1.8) at ss_rc_low; 3 values from 1.5539 to 1.6278
-- clamp_sink, met on the schematic: 1.625694 V (at most 1.85) at ss_rc_low; 3 values from 1.5523 to 1.6257
+- release, met on the schematic: 0.770316 us (at most 2) at ss_cold amp=1.5 rload=10000; 3 values from 0.5519 to 0.77032
+- rst_rise, met on the schematic: 0.9504912 V (at least 0.7, at most 1) at ss_rc_low; 3 values from 0.79036 to 0.95049
+- rst_hyst, met on the schematic: 82.2282 mV (at least 50, at most 150) at ss_cold; 3 values from 82.228 to 97.668
+- ref_start, met on the schematic: 0.553505 us (at most 2) at ss_cold; 3 values from 0.50606 to 0.55351
+- ref_start_1us, met on the schematic: 0.553505 us (at most 1) at ss_cold; 3 values from 0.50606 to 0.55351
+- clamp_off_1v2, met on the schematic: 0.2951934 uA (at most 1) at ff_rc_high; 3 values from 0.20864 to 0.29519
+- clamp_knee_low, met on the schematic: 1.542365 V (at least 1.52) at ff_rc_high; 3 values from 1.5424 to 1.6209
+- clamp_knee_high, met on the schematic: 1.627406 V (at most 1.8) at ss_rc_low; 3 values from 1.5536 to 1.6274
+- clamp_sink, met on the schematic: 1.625309 V (at most 1.85) at ss_rc_low; 3 values from 1.552 to 1.6253
 - rect_alone_vcr, met on the schematic: 81.44067 % (at least 75) at ff_rc_high amp=1.5 rload=10000; 3 values from 81.441 to 82.985
