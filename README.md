@@ -76,10 +76,10 @@ stand on signoff/pending with their cause.
 
 \* ovp_burst and ovp_from_1v8 judge the specification's overvoltage limit on two more cases, a 2.5 V burst from
 an empty store (bench/ovp_burst.spice) and the ovp bench from 1.8 V; one of them alone runs as `signoff sim
-signoff/maegate.toml ovp_burst --corner tt`. The limit is not met where a burst meets the clamp: a 2.5 V burst from an empty store
-passes 1.90 V at every corner, and so does a step from 1.8 V at tt and ss_cold (design notes C-13; the attempts
-at a fix in C-14). burst_low_refalls is the worst of four amplitudes (1.0, 1.1, 1.2 and 1.3 V): no burst from an
-empty store releases the reset and takes it back (design notes P-14).
+signoff/maegate.toml ovp_burst --corner tt`. The limit is not met where a burst meets the clamp: a 2.5 V burst
+from an empty store passes 1.90 V at every corner, and so does a step from 1.8 V at tt and ss_cold (design notes
+C-13; the attempts at a fix in C-14). burst_low_refalls is the worst of four amplitudes (1.0, 1.1, 1.2 and 1.3
+V): no burst from an empty store releases the reset and takes it back (design notes P-14).
 
 The mismatch rows have no figure because one ff_hot sample of 30 voids its fast ramp (signoff/pending). On the
 slow ramp of all 90 runs the thresholds that rst reads, the first release and the first assertion, lie inside
