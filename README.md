@@ -34,7 +34,7 @@ and the clamp are drawn (layout/) and judged extracted.
 
 ## Results
 
-Figures are from `signoff run signoff/maegate.toml` on this commit's circuit, with rect and clamp
+Figures are from `signoff run signoff/maegate.toml` in CI (a clean clone of commit 5c8e738), with rect and clamp
 extracted (their drawn netlists, capacitance only) and ref, div, por and lsw on their schematics. The
 per-bench tables of every corner are in doc/records/corners.md (`make corners MC=40`); that record judges
 every row at all three corners, also those that the sign-off applies at one corner only (iq at tt, each

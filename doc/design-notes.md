@@ -284,19 +284,19 @@ into the decks of a `signoff run signoff/maegate.toml` folder (rect extracted), 
    Started from an empty store instead, clamp_share reads 184% at tt: while young the start path holds the
    store at 1.35 V (1.18 V at ff_hot, 600 uA), and that plateau is steady.
 8. Runs at the cause, not a fix (development runs at tt on the ovp_burst and burst decks, the reference's
-   netlist swapped in). Unchanged, NB peaks at 1.43 V during the kick and `local` at 1.96 V; it
-   is 1.39 / 0.87 / 0.75 V at 0.5 / 1.0 / 1.5 us, and once it is below `sense` the gate rises at only ~0.3
-   V/us (0.34 V at 1.5 us, 0.66 V at 3.0 us: tens of nA into ~0.4 pF). With the NB lift removed, or made w=0.42
-   l=8, NB peaks at 0.563 / 0.579 V (final 0.56 V), but `local` then stays near 0.16 V for 1.5 us (0.8 us
-   with l=8). The likely cause, estimated and not probed: the clamp's mirror gate, dragged up with VRECT by
-   its MIM and its gates, comes down at the NB unit's ~58 nA through ~0.14 pF. The clamp stays off as long,
-   and VOUT peaks at 2.10 V either way; with no lift the slow NB also moves DEC's release at 1.5 V past 1 us.
-   With `local` forced by an ideal source (schematic clamp, development runs only): to its settled 0.69 V from
-   20 ns, the gate stands at 0.80 V by 50 ns and VOUT peaks at 1.54 V; ramped
-   from 0 to 0.69 V over 0.3 us, VOUT peaks at 2.08 V, the gate at 0.63 V when the ramp ends and 0.79 V only at
-   3 us. So the clamp catches a burst only if its reference is right while VRECT still rises (the first ~50
-   ns); after that its gate moves at the pair's tens of nA. A mend needs a knee reference right within tens of ns of a burst, which no
-   reference here gives, or a gate drive of ~1 uA while VRECT stands far above the knee; neither is built.
+   netlist swapped in, rect and clamp extracted). Unchanged, NB peaks at 1.43 V during the kick and `local` at
+   1.96 V; it is 1.39 / 0.87 / 0.75 V at 0.5 / 1.0 / 1.5 us, and once it is below `sense` the gate rises at
+   only ~0.3 V/us (0.34 V at 1.5 us, 0.66 V at 3.0 us: tens of nA into ~0.4 pF). With the NB lift removed, or
+   made w=0.42 l=8, NB peaks at 0.563 / 0.579 V (final 0.56 V), but `local` then stays near 0.16 V for 1.5 us
+   (0.8 us with l=8). The likely cause, estimated and not probed: the clamp's mirror gate, dragged up with
+   VRECT by its MIM and its gates, comes down at the NB unit's ~58 nA through ~0.14 pF. The clamp stays off as
+   long, and VOUT peaks at 2.10 V either way; with no lift the slow NB also moves DEC's release at 1.5 V past 1
+   us. With `local` forced by an ideal source (schematic clamp, development runs only): to its settled 0.69 V
+   from 20 ns, the gate stands at 0.80 V by 50 ns and VOUT peaks at 1.54 V; ramped from 0 to 0.69 V over 0.3
+   us, VOUT peaks at 2.08 V, the gate at 0.63 V when the ramp ends and 0.79 V only at 3 us. So the clamp
+   catches a burst only if its reference is right while VRECT still rises (the first ~50 ns); after that its
+   gate moves at the pair's tens of nA. A mend needs a knee reference right within tens of ns of a burst, which
+   no reference here gives, or a gate drive of ~1 uA while VRECT stands far above the knee; neither is built.
 - What the attempts show: a start path referenced to device thresholds spreads by about 0.4 V over the
   corners, so while it acts it clamps inside the operating range at 1.8 V; it can only act while the
   reference settles, and ending it cleanly needs a timer that both starts full in every start and leaves
