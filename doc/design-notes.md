@@ -297,10 +297,51 @@ into the decks of a `signoff run signoff/maegate.toml` folder (rect extracted), 
    catches a burst only if its reference is right while VRECT still rises (the first ~50 ns); after that its
    gate moves at the pair's tens of nA. A mend needs a knee reference right within tens of ns of a burst, which
    no reference here gives, or a gate drive of ~1 uA while VRECT stands far above the knee; neither is built.
+9. The boost of 3 (sixteen copies, xcb 14 x 14 um) with the pull-up of 7 (w=2 l=0.5), no start path, drawn
+   (`signoff run signoff/core.toml --only drc,lvs`: DRC and LVS clean, clamp 5852 um2 against 5783). `signoff sim
+   signoff/maegate.toml ovp clamp_share clamp_step clamp_loop iq --corner tt,ss_cold,ff_hot`, rect and clamp
+   extracted (tt / ss_cold / ff_hot): the step from 1.8 V 1.899 / 1.933 / 1.862 V, ovp from 1.5 V 1.803 / 1.843 /
+   1.759 V, clamp_ring 4.4 / 4.8 / 1.2 mV, clamp_pm 104 deg at each, iq 1.927 uA at tt (1.891 before), but
+   clamp_share 0.67 / 0.20 / 1.01% (limit 1%). With the clamp schematic in the decks (dev runs) the step gives
+   1.827 / 1.813 / 1.848 V, against 1.905 / 1.924 / 1.881 V for the clamp on main: drawing costs this clamp 72 /
+   120 / 14 mV of the peak, against 32 / 42 / 16 mV on main (runs at the cause in 11). At ff_hot the schematic
+   clamp draws 0.71 uA at clamp_share's point with the sixteen copies and 0.49 uA with the wider pull-up alone,
+   as much as main; drawn, the clamp of 10 with eight copies also reads 0.99%, so most of the drawn rise comes
+   with the w=2 pull-up (not probed further). On ovp_burst (schematic clamp, tt / ss_cold) VOUT still peaks at
+   2.102 / 2.142 V: the gate stays at 0 V for the first ~0.5 us while `local` stands above `sense`, and VRECT
+   falls under 1.90 V by 1.5 / 2.2 us (3.5 / 5.0 us on main). Kept on the branch attempt/clamp-boost16.
+10. The boost MIM at 20 x 20 um with the pull-up of 9 and eight copies, drawn (DRC and LVS clean, clamp 6366 um2,
+    the reference's resistor 6 um further right). `signoff sim signoff/maegate.toml ovp clamp_share --corner
+    tt,ss_cold,ff_hot`, rect and clamp extracted: the step from 1.8 V 1.897 / 1.935 / 1.858 V, ovp from 1.5 V
+    1.807 / 1.848 / 1.756 V, clamp_share 0.72 / 0.20 / 0.99%. Dev runs of schematic variants (ss_cold / ff_hot),
+    the step from 1.8 V: this one 1.812 / 1.842 V; xcb 14 x 14 um with the w=2 pull-up 1.888 / 1.861 V; sixteen
+    copies and their diode at l=1 with xcb 14 x 14 um and the w=2 pull-up 1.810 / 1.856 V. Kept on the branch
+    attempt/clamp-xcb20.
+11. Runs at the gap between drawn and schematic (dev runs at ss_cold on the deck of the step from 1.8 V, not a
+    fix). The extracted clamp of 9 gives 1.932 V in that deck, and 1.925 V with every parasitic capacitor
+    removed, so the gap is not wiring capacitance. At 2.9 us, before the step, with VRECT at 1.585 V in both
+    (VRECT/2 = 0.792 V), the extracted clamp holds `sense` at 0.764 V and the gate at 0.03 V, the schematic one
+    `sense` at 0.802 V and the gate at 0.52 V: at ss_cold the ladder's diodes carry ~3 nA, so half and `sense`
+    still hold the ratio of the start-up's charge, and that ratio differs by ~38 mV between the two netlists. The
+    clamp on main shows the same: `sense` 0.766 V and the gate 0.03 V drawn, 0.803 V and 0.20 V schematic, for
+    peaks of 1.964 and 1.924 V. The peaks follow where the gate starts, near its threshold or at 0 V. On main's
+    extracted clamp the gate climbs from 0.03 V at ~25 mV/ns, following ~90% of VRECT's rise through Cc and the
+    shunt's gate-drain capacitance, and reaches 0.7 V 30 ns after the edge, as VRECT peaks. Devices added to that
+    extracted netlist (ss_cold, development runs only) barely move it: the boost's switch three times as wide
+    1.960 V, with eight more boost copies as well 1.944 V, the pull-up twice as wide 1.965 V. So in the first ~15
+    ns the pair's drive adds little to Cc's kick, and a mend of the step needs a gate that starts near its
+    threshold in every start without drawing at rest, or a ladder that settles within the bench's 3 us at
+    ss_cold.
 - What the attempts show: a start path referenced to device thresholds spreads by about 0.4 V over the
   corners, so while it acts it clamps inside the operating range at 1.8 V; it can only act while the
   reference settles, and ending it cleanly needs a timer that both starts full in every start and leaves
   `local` settled. The netlists of 6 and 7 are kept on the branch attempt/clamp-start-path.
+- A hold of the reset while VRECT stands over a level, so that the switch waits for the clamp (analysis, not
+  built): a level set from VREF moves with it, +5.9% at ss_cold and -7.4% at ff_hot from tt (rst's slow
+  rising trip 0.931 / 0.814 V against 0.879 V), so a level that keeps VOUT under 1.90 V at ss_cold lies at
+  most near 1.66 V at ff_hot, where the clamped store settles at 1.57 to 1.59 V (ovp and ovp_burst in CI's
+  run of 5c8e738); the reset threshold's mismatch, ~3% at 3 sigma or ~50 mV there, closes that window. The
+  clamp's own knee reference is precise, but it is the node that is wrong at the start of a burst.
 
 ## lsw
 
